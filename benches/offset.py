@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+"""In-place offset of one mismatch sample, before and after its trim search."""
+
+import sys
+
+sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
+
+from leaps import measure
+from leaps.frontend import TRIM_MIDDLE, FrontEnd
+from leaps.spice import Corner, SimulationError, work_folder
+
+
+def main():
+    corner = Corner.from_environment()
+    front_end = FrontEnd(corner, work_folder())
+    untrimmed = front_end.offset_v(TRIM_MIDDLE, "untrimmed")
+    trim, residual, _ = front_end.trim_search()
+    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"trim_code = {trim}")
+    print(f"residual_lsb = {abs(residual) / corner.vdd * measure.CODES:.4f}")
+    print(f"decisions = {front_end.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,75 @@
+.subckt refsw top sample vdd vss
+
+* reference switch
+* 44 um gives 0.98 ns for Ron times 1.6 pF at ss_cold; the turn-off pedestal grows about 0.25 mV per um
+xm1 top gate vdd well sg13_hv_pmos w=44u l=0.5u ng=8
+
+* gate level shifter, supplied from the boosted well
+* the pull-ups are kept weak because they fight the pull-downs with the well at 2 VDD, and that charge comes out of Cb
+xn1a gate sample_b vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xn1b gate_b sample vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1
+xp1a gate gate_b well well sg13_hv_pmos w=0.35u l=0.5u ng=1
+xp1b gate_b gate well well sg13_hv_pmos w=0.3u l=0.5u ng=1
+* holds gate_b within 0.2 V of ground when the gate edge couples into it at sample fall
+xcgb gate_b vss cap_cmim w=2.3u l=2.3u
+
+* well precharge and its level shifter
+xm2 vdd pgate well well sg13_hv_pmos w=1u l=0.5u ng=1
+xn2a pgate precharge vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xn2b pgate_b precharge_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xp2a pgate pgate_b well well sg13_hv_pmos w=0.5u l=0.5u ng=1
+xp2b pgate_b pgate well well sg13_hv_pmos w=0.3u l=1u ng=1
+xcpb pgate_b vss cap_cmim w=2.6u l=2.6u
+xcpg pgate well cap_cmim w=1.6u l=1.6u
+
+* bootstrap capacitor, 1.5 pF, about 15 times the boosted node
+xcb well bottom cap_cmim w=31.6u l=31.6u
+
+* input inverter
+xin sample_b sample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xip sample_b sample vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+
+* release delay
+* the weak pull-up makes hold rise 55 to 155 ns after sample, so the gate is up before the precharge device turns off
+* 1 Mohm of rhigh into 0.24 pF releases the well 160 ns (ff_hot) to 440 ns (ss_cold) after the gate falls
+xpd delay sample_b vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1
+xnd delay_r sample_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xrd delay_r delay vss rhigh w=0.5u l=360u
+xcd vss delay vss vss sg13_lv_nmos w=5u l=4u ng=1
+xdn delay_b delay vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1
+xdp delay_b delay vdd vdd sg13_hv_pmos w=0.3u l=0.5u ng=1
+xhn hold delay_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhp hold delay_b vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+
+* bottom-plate driver
+* the slow rising stage lets the precharge shifter flip before the well is lifted
+xban bottom_a hold vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xbap bottom_a hold vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xbcn bottom_c bottom_a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xbcp bottom_c bottom_a vdd vdd sg13_hv_pmos w=0.15u l=1u ng=1
+xcbc bottom_c vss cap_cmim w=2.6u l=2.6u
+xbbn bottom_b bottom_c vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xbbp bottom_b bottom_c vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+* the pull-up must stay stiff while the falling gate couples into the well through M1
+xbn bottom bottom_b vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xbp bottom bottom_b vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+
+* precharge enable
+* precharge waits until the bottom plate is nearly at ground, because the well would otherwise land below VDD
+xln bottom_low bottom vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xlp bottom_low bottom vdd vdd sg13_hv_pmos w=0.15u l=1u ng=1
+xkn bottom_high bottom_low vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xkp bottom_high bottom_low vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xran precharge hold vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xrbn precharge bottom_high vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xrap precharge_m hold vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xrbp precharge bottom_high precharge_m vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xpn precharge_b precharge vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xpp precharge_b precharge vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+
+* estimated loads, removed once the layout is extracted
+* well: n-wells of M1 and the pump pMOS to substrate, about 150 um2 and 70 um of edge
+xcwwell well vss cparasitic c=45f
+xcwgate gate vss cparasitic c=5f
+xcwbottom bottom vss cparasitic c=10f
+.ends refsw

@@ -1,0 +1,104 @@
+"""Running ngspice on project decks and reading back what they print."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVEL = ROOT / "ip" / "leaps_adc.spice"
+COSIM_LOGIC = ROOT / "ip" / "sar_ctrl_cosim.spice"
+CELL_LOGIC = ROOT / "build" / "sar_ctrl.spice"
+
+
+def kit_cells():
+    """The kit's standard-cell netlist, for bench buffers and the logic."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SimulationError(f"kit cell netlist missing: {path}")
+    return path
+
+VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURES = ("error", "failed", "timestep too small", "singular matrix", "aborted")
+RUN_LIMIT_SECONDS = 1800
+
+
+class SimulationError(RuntimeError):
+    """ngspice did not run, or did not print what the bench needs."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    seed: int
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST") if key not in os.environ]
+        if missing:
+            raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+        return cls(name=os.environ["SIGNOFF_CORNER"],
+                   vdd=float(os.environ["SIGNOFF_VDD"]),
+                   header=Path(os.environ["SIGNOFF_HEADER"]),
+                   netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                   seed=int(os.environ.get("SIGNOFF_SEED") or 0))
+
+
+def work_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+
+
+def write_spiceinit(folder):
+    """Load the kit's compact models where signoff has not set an init folder."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = [f"osdi '{path}'" for path in sorted(models.glob("*.osdi"))]
+    if not lines:
+        raise SimulationError(f"no compact models found in {models}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text, expect):
+    """Run one deck in folder and return the values it printed for the names in expect."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ)
+    environment.setdefault("PDK", "ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=RUN_LIMIT_SECONDS)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck} ran past {RUN_LIMIT_SECONDS} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    return parse_values(log, expect, f"{deck}", result.returncode)
+
+
+def parse_values(log, expect, source="ngspice", returncode=0):
+    """Values printed as 'name = number', checked for every expected name."""
+    problems = [line.strip() for line in log.splitlines()
+                if any(word in line.lower() for word in FAILURES)
+                and "warning" not in line.lower()]
+    if returncode != 0:
+        problems.insert(0, f"exit status {returncode}")
+    if problems:
+        raise SimulationError(f"{source}: " + "; ".join(problems[:5]))
+    values = {}
+    for line in log.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in expect if name not in values]
+    if missing:
+        raise SimulationError(f"{source}: no value printed for {', '.join(missing)}")
+    return {name: values[name] for name in expect}
