@@ -3,8 +3,9 @@
 .subckt pwrsw pd vddl rst_n track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vdd vss
 
-* header: 10 pF of vddl in about 60 ns at ss, 1.1 v; hv for its 0.02 nA/um off current
-xhead vddl pd vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4
+* header: 10 pF of vddl settled within about 60 ns at ss, 1.1 v; hv for its
+* 0.02 nA/um off current
+xhead vddl pd vdd vdd sg13_hv_pmos w=60u l=0.5u ng=12
 
 * vddl decoupling, about 10 pF of thin gate oxide
 xdec0 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
@@ -20,10 +21,10 @@ xdec7 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpdp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
 
-* reset hold: rc of about 40 ns, then two inverters on vddl, so rst_n can only
+* reset hold: rc of about 80 ns, then two inverters on vddl, so rst_n can only
 * rise once vddl is up
-xrhold pdb hold vss rhigh w=0.5u l=16u
-xchold vss hold vss vss sg13_hv_nmos w=6u l=6u ng=1
+xrhold pdb hold vss rhigh w=0.5u l=120u
+xchold vss hold vss vss sg13_hv_nmos w=10u l=10u ng=1
 xh1n holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xh1p holdb hold vddl vddl sg13_lv_pmos w=0.6u l=0.3u ng=1
 xh2n rst_n holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -95,7 +95,10 @@ def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vi
     """Bench sources, through kit buffers on a bench supply apart from vdd."""
     lines = [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
     lines.append(vin_source)
+    # source impedance and pad: the pad capacitance also keeps the vin node
+    # from stalling the time step when a tg opens
     lines.append("rsource vin_src vin 1k")
+    lines.append("cpad vin 0 1p")
     for bit in range(5):
         if isinstance(trim, list):
             lines.append(f"vtrim{bit} trim{bit}_s 0 {pwl(step_points(vdd, trim, bit, trim[-1][0] + 1e-6))}")

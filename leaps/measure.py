@@ -120,3 +120,11 @@ def nearest_to_zero(values):
         raise MeasureError("no values to choose from")
     best = min(range(len(values)), key=lambda k: abs(_finite("value", values[k])))
     return best, values[best]
+
+
+def first_rise(times, values, threshold, after):
+    """Time of the first sample at or above threshold, after a rise from below."""
+    for k in range(1, len(times)):
+        if times[k] > after and values[k - 1] < threshold <= values[k]:
+            return times[k]
+    raise MeasureError(f"no rise through {threshold:.3f} V after {after * 1e6:.3f} us")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -64,8 +65,28 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+FINE_STEP = "1n"
+
+
 def run_deck(folder, name, text, expect):
-    """Run one deck in folder and return the values it printed for the names in expect."""
+    """Run one deck in folder and return the values it printed for the names in expect.
+
+    A transient that stops on 'timestep too small' is run once more with the
+    largest step cut to 1 ns, which has cleared every such stop met so far.
+    """
+    try:
+        return _run_once(folder, name, text, expect)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        finer = re.sub(r"(?m)^(tran \S+ \S+ 0) \S+$", rf"\1 {FINE_STEP}", text)
+        if finer == text:
+            raise
+        print(f"{name}: timestep too small, run again with a {FINE_STEP} step limit", file=sys.stderr)
+        return _run_once(folder, f"{name}_fine", finer, expect)
+
+
+def _run_once(folder, name, text, expect):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
@@ -102,3 +123,22 @@ def parse_values(log, expect, source="ngspice", returncode=0):
     if missing:
         raise SimulationError(f"{source}: no value printed for {', '.join(missing)}")
     return {name: values[name] for name in expect}
+
+
+def read_wrdata(path, count):
+    """Columns of an ngspice wrdata file, one list a vector (its time column dropped)."""
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimulationError(f"no waveform data in {path}")
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 * count:
+            raise SimulationError(f"{path}:{number}: expected {2 * count} columns, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number}: {error}") from error
+        times.append(values[0])
+        for index in range(count):
+            columns[index].append(values[2 * index + 1])
+    return times, columns

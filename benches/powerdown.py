@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Wake from a VDD ramp, one conversion, sleep current, and a second wake-up."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
+
+from leaps import measure
+from leaps.frontend import DOUT, EDGE, PERIOD, TRIM_MIDDLE, deck, pin_drivers, pwl
+from leaps.spice import CELL_LOGIC, Corner, SimulationError, read_wrdata, run_deck, work_folder
+
+RAMP_END = 1e-6
+FIRST_RELEASE = 2e-6
+WAKE_START = 2e-6
+START_LEAD = 20e-9
+SLEEP_WINDOW = 2e-6
+
+
+def main():
+    corner = Corner.from_environment()
+    vdd = corner.vdd
+    if not CELL_LOGIC.is_file():
+        raise SimulationError(f"{CELL_LOGIC} is not built (make -C rtl netlist)")
+
+    # clock phase: a rising edge lands START_LEAD after each start, the
+    # earliest edge that can launch a conversion 2 us after wake-up
+    first_start = FIRST_RELEASE + WAKE_START
+    first_edge = first_start + START_LEAD
+    clock_delay = first_edge - 4 * PERIOD
+    conversion_end = first_edge + 11 * PERIOD
+    sleep_begin = conversion_end + 0.8e-6
+    cycles = int((sleep_begin + 5e-6 + WAKE_START + START_LEAD - first_edge) / PERIOD) + 1
+    second_edge = first_edge + cycles * PERIOD
+    second_release = second_edge - START_LEAD - WAKE_START
+    second_start = second_release + WAKE_START
+    stop = second_edge + 11 * PERIOD + PERIOD / 2
+
+    pd = [(0, vdd), (FIRST_RELEASE, vdd), (FIRST_RELEASE + EDGE, 0), (sleep_begin, 0),
+          (sleep_begin + EDGE, vdd), (second_release, vdd), (second_release + EDGE, 0), (stop, 0)]
+    start = []
+    for begin in (first_start, second_start):
+        start += [(begin, 0), (begin + EDGE, vdd), (begin + PERIOD / 2, vdd), (begin + PERIOD / 2 + EDGE, 0)]
+    start = [(0, 0)] + start + [(stop, 0)]
+    vin = (0.5 + 0.3 / measure.CODES) * vdd
+    body = pin_drivers(vdd, TRIM_MIDDLE, pd_points=pd, clk_start=clock_delay, start_points=start,
+                       vin_source=f"vin vin_src 0 {vin:.9g}")
+    body = body.replace(f"vdd vdd 0 {vdd}", f"vdd vdd 0 {pwl([(0, 0), (RAMP_END, vdd), (stop, vdd)])}")
+
+    nodes = ["i(vdd)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
+    text = deck("leaps power-down and wake-up", corner, body, f".include {CELL_LOGIC}", nodes,
+                f"tran 1n {stop:.6g} 0 10n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'])
+    folder = work_folder()
+    run_deck(folder, "powerdown", text, ["written"])
+    times, (current, track, *bits) = read_wrdata(folder / "waves.txt", len(nodes))
+
+    supply = [-value for value in current]
+    idd = measure.average_current_na(times, supply, second_release - SLEEP_WINDOW, second_release)
+    print(f"idd_na = {idd:.3f}")
+
+    errors = []
+    for label, edge in (("first", first_edge), ("second", second_edge)):
+        began = measure.first_rise(times, track, vdd / 2, edge - PERIOD / 2)
+        late = began - edge
+        print(f"{label}_launch_delay_ns = {late * 1e9:.3f}")
+        read = edge + 11 * PERIOD + PERIOD / 2 - 5e-9
+        index = min(range(len(times)), key=lambda k: abs(times[k] - read))
+        code = measure.bits_to_code([measure.logic_level(column[index], vdd) for column in bits])
+        print(f"{label}_code = {code}")
+        if not 0 <= late < PERIOD / 2:
+            print(f"powerdown: the {label} wake conversion did not begin at the first rising edge "
+                  f"after START ({late * 1e9:.1f} ns)", file=sys.stderr)
+            return
+        errors.append(measure.code_error_lsb(vin, vdd, code))
+    print(f"wake_error_lsb = {max(errors):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"powerdown: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,136 @@
+import pytest
+
+from leaps import measure
+from leaps.cdac import SEARCH_WEIGHTS, weight_errors_lsb, worst_weight_error_lsb
+from leaps.measure import MeasureError
+from leaps.spice import SimulationError, parse_values, read_wrdata
+
+VDD = 1.2
+LSB = VDD / 256
+
+
+def test_code_error_inside_and_outside_the_bin():
+    assert measure.code_error_lsb(100.5 * LSB, VDD, 100) == 0
+    assert measure.code_error_lsb(100.5 * LSB, VDD, 98) == pytest.approx(1.5)
+    assert measure.code_error_lsb(100.5 * LSB, VDD, 102) == pytest.approx(1.5)
+    # a factor of 2 in the supply or a swapped bin edge shows
+    assert measure.code_error_lsb(100.5 * LSB, 2 * VDD, 100) > 40
+
+
+def test_code_error_at_the_transition():
+    assert measure.code_error_lsb(64 * LSB, VDD, 63) == 0
+    assert measure.code_error_lsb(64 * LSB, VDD, 64) == 0
+    assert measure.code_error_lsb(64 * LSB, VDD, 65) == pytest.approx(1)
+
+
+def test_worst_code_error_in_both_orders():
+    levels = [10.5 * LSB, 200.5 * LSB]
+    assert measure.worst_code_error_lsb(levels, VDD, [10, 197]) == pytest.approx(2.5)
+    assert measure.worst_code_error_lsb(levels[::-1], VDD, [197, 10]) == pytest.approx(2.5)
+    assert measure.worst_code_error_lsb(levels, VDD, [12, 200]) == pytest.approx(1.5)
+
+
+def test_code_error_rejects_garbage():
+    with pytest.raises(MeasureError):
+        measure.code_error_lsb(float("nan"), VDD, 3)
+    with pytest.raises(MeasureError):
+        measure.code_error_lsb(0.3, VDD, 256)
+    with pytest.raises(MeasureError):
+        measure.worst_code_error_lsb([0.3], VDD, [])
+
+
+def test_ideal_levels():
+    levels = measure.ideal_levels(VDD)
+    assert len(levels) == 8
+    assert levels[0] == pytest.approx(0.03 * VDD)
+    assert levels[-1] == pytest.approx(0.97 * VDD)
+
+
+def test_bits_and_levels():
+    assert measure.bits_to_code([1, 0, 0, 0, 0, 0, 0, 1]) == 129
+    assert measure.logic_level(1.15, VDD) == 1
+    assert measure.logic_level(0.05, VDD) == 0
+    with pytest.raises(MeasureError):
+        measure.logic_level(0.6, VDD)
+    with pytest.raises(MeasureError):
+        measure.bits_to_code([1, 0])
+
+
+def test_energy_of_a_known_pulse():
+    # 10 uA for 1 us from 1.2 V is 12 pJ; a pulse at the wrong edge gives less
+    times = [0, 1e-6, 1.0001e-6, 2e-6, 2.0001e-6, 3e-6]
+    current = [0, 0, 10e-6, 10e-6, 0, 0]
+    assert measure.energy_pj(times, current, VDD, 0.5e-6, 2.5e-6) == pytest.approx(12, rel=1e-3)
+    assert measure.energy_pj(times, current, VDD, 0.5e-6, 1.5e-6) == pytest.approx(6, rel=1e-3)
+
+
+def test_sleep_window_average():
+    times = [0, 1e-6, 2e-6, 3e-6]
+    current = [1e-6, 1e-6, 100e-9, 100e-9]
+    assert measure.average_current_na(times, current, 2e-6, 3e-6) == pytest.approx(100)
+    assert measure.average_current_na(times, current, 0, 1e-6) == pytest.approx(1000)
+    with pytest.raises(MeasureError):
+        measure.average_current_na(times, current, 2e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        measure.integrate([0], [1], 0, 1)
+
+
+def test_trim_step_and_nearest():
+    assert measure.largest_step([0, 2.3, 4.6, 7.9]) == pytest.approx(3.3)
+    assert measure.largest_step([7.9, 4.6, 2.3, 0]) == pytest.approx(3.3)
+    assert measure.nearest_to_zero([-0.5, 1.8]) == (0, -0.5)
+    assert measure.nearest_to_zero([1.8, -0.5]) == (1, -0.5)
+    with pytest.raises(MeasureError):
+        measure.largest_step([1.0])
+    with pytest.raises(MeasureError):
+        measure.nearest_to_zero([])
+
+
+def test_first_rise():
+    times = [0, 1, 2, 3, 4]
+    values = [0, 1.2, 0, 0, 1.2]
+    assert measure.first_rise(times, values, 0.6, 0) == 1
+    assert measure.first_rise(times, values, 0.6, 1.5) == 4
+    with pytest.raises(MeasureError):
+        measure.first_rise(times, values, 0.6, 4)
+
+
+def test_weight_errors():
+    ideal = {name: weight * 6.3e-15 for name, weight in SEARCH_WEIGHTS.items()}
+    assert worst_weight_error_lsb(ideal) == pytest.approx(0, abs=1e-9)
+    short = dict(ideal, b8=127 * 6.3e-15)
+    errors = weight_errors_lsb(short)
+    assert errors["b8"] == pytest.approx(127 * 256 / 255 - 128)
+    assert errors["b1"] > 0
+    assert worst_weight_error_lsb(short) == pytest.approx(abs(errors["b8"]))
+    with pytest.raises(MeasureError):
+        weight_errors_lsb({"b8": 1e-12})
+
+
+def test_parse_values():
+    log = "td = 1.5e-9\nenergy_pj = 12.5\nnoise line\n"
+    assert parse_values(log, ["energy_pj"]) == {"energy_pj": 12.5}
+    with pytest.raises(SimulationError, match="no value printed for missing"):
+        parse_values(log, ["missing"])
+    with pytest.raises(SimulationError, match="failed"):
+        parse_values("meas dec failed!\ndec = 1\n", ["dec"])
+    with pytest.raises(SimulationError, match="exit status 1"):
+        parse_values("dec = 1\n", ["dec"], returncode=1)
+    with pytest.raises(SimulationError):
+        parse_values("", ["dec"])
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" 0 1.0 0 2.0\n 1e-9 1.5 1e-9 2.5\n")
+    times, (first, second) = read_wrdata(path, 2)
+    assert times == [0, 1e-9] and first == [1.0, 1.5] and second == [2.0, 2.5]
+    path.write_text("0 1 0\n")
+    with pytest.raises(SimulationError, match="expected 4 columns"):
+        read_wrdata(path, 2)
+    path.write_text("")
+    with pytest.raises(SimulationError, match="no waveform data"):
+        read_wrdata(path, 2)
+    path.write_text("0 x 0 1\n")
+    with pytest.raises(SimulationError):
+        read_wrdata(path, 2)
