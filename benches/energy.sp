@@ -7,16 +7,13 @@ leaps energy per conversion
 * parameters
 .param period={1/1.2e6}
 .param clk_delay=400n
-.param launch={clk_delay + 2*period}
-.param window_start={launch - 10n}
-.param window_stop={launch + 12*period - 10n}
 
 * sources
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vin vin_src 0 {0.4*vdd}
 rsource vin_src vin 1k
-cpad vin 0 1p
+cpad vin 0 10p
 vclk clk_s 0 pulse(0 {vdd} {clk_delay} 0.1n 0.1n {period/2 - 0.1n} {period})
 vstart start_s 0 {vdd}
 vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
@@ -34,15 +31,18 @@ xtrim0 trim0 0 vbench 0 sg13g2_buf_1
 xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc
 
-* measures
-.meas tran charge integ i(vdd) from={window_start} to={window_stop}
-.meas tran energy_pj param='-charge*vdd*1e12'
-
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) v(vdd)
 tran 1n 12.07u 0 2n
+
+* measures
+* the window is rise 0 to rise 12 less 10 ns (launch at 400 ns plus two periods)
+meas tran charge integ i(vdd) from=2.056667u to=12.056667u
+meas tran supply find v(vdd) at=1u
+let energy_pj = -charge * supply * 1e12
+echo "energy_pj = $&energy_pj"
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
-from leaps.frontend import DOUT, EDGE, PERIOD, TRIM_MIDDLE, deck, pin_drivers, pwl
+from leaps.frontend import DOUT, EDGE, PERIOD, FrontEnd, deck, pin_drivers, pwl
 from leaps.spice import CELL_LOGIC, Corner, SimulationError, read_wrdata, run_deck, work_folder
 
 RAMP_END = 1e-6
@@ -22,6 +22,11 @@ def main():
     vdd = corner.vdd
     if not CELL_LOGIC.is_file():
         raise SimulationError(f"{CELL_LOGIC} is not built (make -C rtl netlist)")
+    folder = work_folder()
+
+    # the wake conversions run trimmed, as every conversion is
+    trim, _, _ = FrontEnd(corner, folder / "trim").trim_search()
+    print(f"trim_code = {trim}")
 
     # clock phase: a rising edge lands START_LEAD after each start, the
     # earliest edge that can launch a conversion 2 us after wake-up
@@ -43,14 +48,13 @@ def main():
         start += [(begin, 0), (begin + EDGE, vdd), (begin + PERIOD / 2, vdd), (begin + PERIOD / 2 + EDGE, 0)]
     start = [(0, 0)] + start + [(stop, 0)]
     vin = (0.5 + 0.3 / measure.CODES) * vdd
-    body = pin_drivers(vdd, TRIM_MIDDLE, pd_points=pd, clk_start=clock_delay, start_points=start,
+    body = pin_drivers(vdd, trim, pd_points=pd, clk_start=clock_delay, start_points=start,
                        vin_source=f"vin vin_src 0 {vin:.9g}")
     body = body.replace(f"vdd vdd 0 {vdd}", f"vdd vdd 0 {pwl([(0, 0), (RAMP_END, vdd), (stop, vdd)])}")
 
     nodes = ["i(vdd)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
     text = deck("leaps power-down and wake-up", corner, body, f".include {CELL_LOGIC}", nodes,
                 f"tran 1n {stop:.6g} 0 10n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'])
-    folder = work_folder()
     run_deck(folder, "powerdown", text, ["written"])
     times, (current, track, *bits) = read_wrdata(folder / "waves.txt", len(nodes))
 

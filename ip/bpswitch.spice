@@ -6,11 +6,15 @@
 * tgs open about 250 ns after sample rises, once refsw has boosted its well,
 * so top is frozen before the input lets go
 xsd1 sample sd1 vdd vss bps_inv
-xsdr sd1 sd2 vss rhigh w=0.5u l=100u
-xsdc vss sd2 vss vss sg13_lv_nmos w=8u l=10u ng=1
+xsdr sd1 sd2 vss rhigh w=0.5u l=220u
+* pmos capacitor to vdd: sd2 sits at vdd in sleep, where a thin-oxide cap
+* to vss would tunnel about 40 nA
+xsdc vdd sd2 vdd vdd sg13_lv_pmos w=8u l=10u ng=1
 xsd3 sd2 sdel vdd vss bps_inv
 xtrb track trackb vdd vss bps_inv
-xreq trackb sdel tgreq vdd vss bps_nor2
+* sdel drives the top pmos: it is high before track falls, so the stack node is
+* already low when the trackb edge arrives and is not kicked above vdd
+xreq sdel trackb tgreq vdd vss bps_nor2
 xreqb tgreq tgreqb vdd vss bps_inv
 
 * non-overlap between tgs and drivers

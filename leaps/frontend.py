@@ -17,7 +17,8 @@ START_TIME = 200e-9
 TRIM_MIDDLE = 16
 TRIM_CODES = 32
 SEARCH_SPAN_LSB = 12
-BISECTIONS = 9
+BISECTIONS = 8
+DECISION_TRACK_CYCLES = 1.0
 WORKERS = 2
 
 DOUT = [f"dout{k}" for k in range(7, -1, -1)]
@@ -59,9 +60,13 @@ class Sequence:
     compare_cycles: tuple = (3,)
     stop_cycle: float = 4.0
     reads: dict = field(default_factory=dict)
+    track_cycles: float = 2.0
 
     def rise(self, cycle):
-        return START_TIME + cycle * PERIOD
+        """Time of a clock rise; a shortened track phase moves every rise from 2 on."""
+        if cycle < 2:
+            return START_TIME + cycle * PERIOD * self.track_cycles / 2
+        return START_TIME + (cycle - 2 + self.track_cycles) * PERIOD
 
     @property
     def stop(self):
@@ -95,10 +100,10 @@ def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vi
     """Bench sources, through kit buffers on a bench supply apart from vdd."""
     lines = [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
     lines.append(vin_source)
-    # source impedance and pad: the pad capacitance also keeps the vin node
+    # source impedance and 10 pF of pad and board: the capacitance also keeps the vin node
     # from stalling the time step when a tg opens
     lines.append("rsource vin_src vin 1k")
-    lines.append("cpad vin 0 1p")
+    lines.append("cpad vin 0 10p")
     for bit in range(5):
         if isinstance(trim, list):
             lines.append(f"vtrim{bit} trim{bit}_s 0 {pwl(step_points(vdd, trim, bit, trim[-1][0] + 1e-6))}")
@@ -158,7 +163,9 @@ class FrontEnd:
     def decision(self, vin, trim, tag):
         """1 if the msb decision keeps the bit (vin above the threshold)."""
         vdd = self.corner.vdd
-        sequence = Sequence(vdd=vdd)
+        # one cycle of tracking settles the array to a few uV from 0 V at
+        # ss_cold; sampling to decision keeps the timing of the logic
+        sequence = Sequence(vdd=vdd, track_cycles=DECISION_TRACK_CYCLES)
         read = sequence.rise(4) - 30e-9
         self.runs += 1
         text = deck(

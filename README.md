@@ -1,0 +1,80 @@
+# LEAPS
+
+LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply (1.1 to 1.3 V, -20 to 85 C), which is also the reference. The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the search. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD, a 5-bit capacitive trim on TOP cancels its in-place offset, and SystemVerilog logic on a switched supply runs the search. A power-down pin puts the macro to sleep with a defined wake-up.
+
+```
+                                                                   VDD (reference)
+                                                                        |
+ VIN --[bpswitch: 9 TG + 8 drivers + 5 trim]--B[8:0],T[4:0]--[cdac: 256 + trim]--TOP--[comparator]--DEC--+
+          ^ TRACK, SAMPLE, D[7:0], TRIM[4:0]                      |       StrongARM, HV pair       |
+          |                                      [refsw: HV pMOS + pump]           ^ CKC           |
+          |                                               ^ SAMPLE                 |               |
+          +-----------------[sar_ctrl: sg13g2 cells on VDDL]-----------------------+---------------+
+ CLK, START ---------------------^      |  DOUT[7:0], DONE, READY
+ PD --[pwrsw: HV header VDD->VDDL, VDDL decap, reset hold, HV clamps on every control and output]
+```
+
+## Results
+
+Every figure comes from the schematic (transistor level with estimated wire loads) in ngspice 45 with the kit's models, from the `signoff run signoff/leaps.toml` of this revision unless another run is named. No block is drawn yet, so there is no figure from an extracted layout, and there is no model yet.
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.1 to 1.3 V, also the conversion reference |
+| VSS | ground | |
+| VIN | analog in | 0 to VDD, tracked in cycles 0 and 1, sampled at rise 2, held until rise 2 + 400 ns |
+| CLK | in | 1.2 MHz, 40 to 60% duty cycle |
+| START | in | level; a conversion begins at the first rising CLK edge with START and READY high and no conversion running |
+| PD | in | power-down and reset, active high, at least 1 us wide, high while VDD ramps up |
+| TRIM[4:0] | in | offset trim code, static, 16 is the middle |
+| DOUT[7:0] | out | last result, held until the next DONE |
+| DONE | out | high for one cycle when DOUT changes |
+| READY | out | high once the wake-up sequence has ended |
+
+## Conversion sequence
+
+One conversion takes twelve rising CLK edges, and START held high gives back-to-back conversions at 100 kS/s.
+
+| Cycle | Edge | Action |
+|---|---|---|
+| 0, 1 | rise 0 | TRACK: the TGs connect VIN to the nine bottom-plate groups, trim plates at code 16, refsw holds TOP at VDD |
+| 2 | rise 2 | SAMPLE: refsw turns off and its pump lifts the gate and well; the logic loads 1000_0000. About 250 ns later (240 to 270 ns over corners) bpswitch opens the TGs and turns the drivers on, with the trim plates at TRIM[4:0] |
+| 3 | rise 3 | TRACK falls |
+| 3 to 10 | fall | the comparator evaluates (CKC high in the low half of CLK) and an SR latch holds DEC |
+| 4 to 11 | rise | the SAR register takes DEC and sets the next trial bit |
+| 11 | rise 11 | DOUT and DONE; the bottom plates keep the final code; SAMPLE falls, refsw turns on at once and lets its well down 160 to 440 ns later |
+
+Every counter state outside 0 to 11 returns to idle. PD high turns the VDDL header off, clamps every control and output low (the sleep state of every block) and resets the logic. After PD falls, reset is released 40 to 60 ns later and READY rises at the second rising CLK edge after that.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one hand-written SPICE file a block (cdac.spice is written by scripts/gen_cdac.py), the top level leaps_adc.spice, and the d_cosim stand-in of the logic |
+| rtl/ | sar_ctrl.sv and the Makefile that maps it onto sg13g2 cells with Yosys and compiles it for d_cosim |
+| benches/ | the benches of the rows: plain decks and the command benches of signoff |
+| leaps/ | the measurement code the benches share |
+| signoff/ | leaps.limits.toml (locked copy), leaps.toml, pending |
+| doc/ | the design review record and one note a design failure |
+| tests/ | tests of the measurement code, the cell mapping and the stress bench |
+
+## Set-up and use
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with pytest and numpy, and `signoff`, the sign-off command of this workplace. Only `signoff`'s verdict SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make convert    # main job: trim search and the eight levels at tt on the whole macro
+make test       # builds the logic and the array netlist, runs the tests
+```
+
+`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner (about 40 minutes on 8 cores). `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+
+## Open items
+
+Everything not built yet and every row not met stands in signoff/pending: the drawn and extracted cdac and refsw with their configurations of kind analog, the real-number model and its agreement row, the SNDR stretch row, the logic bench, reset test and OpenROAD flow, the four planted faults, and the crossings run outside CI.
