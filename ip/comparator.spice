@@ -42,4 +42,11 @@ xnb_pu2 decb dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnb_pd1 decb lat_n nb_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xnb_pd2 nb_mid dec vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* estimated wire loads, about 0.2 fF/um of metal1 and metal2
+xcwlat_p lat_p vss cparasitic c=3f
+xcwlat_n lat_n vss cparasitic c=3f
+xcwdecb decb vss cparasitic c=3f
+xcwna na_mid vss cparasitic c=0.5f
+xcwnb nb_mid vss cparasitic c=0.5f
+
 .ends comparator
