@@ -5,10 +5,9 @@ import sys
 
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
-from leaps import measure
 from leaps.cdac import SEARCH_WEIGHTS, TRIM_WEIGHTS, worst_weight_error_lsb
 from leaps.frontend import pwl
-from leaps.spice import Corner, SimulationError, run_deck, work_folder
+from leaps.spice import bench_main, Corner, run_deck, work_folder
 
 WINDOW = 20e-9
 RAMP = 5e-9
@@ -61,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"cdac: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("cdac", main)

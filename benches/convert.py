@@ -8,7 +8,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
 from leaps.frontend import FrontEnd, conversion
-from leaps.spice import Corner, SimulationError, work_folder
+from leaps.spice import bench_main, Corner, work_folder
 
 LEVEL_WORKERS = 4
 
@@ -40,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("convert", main)

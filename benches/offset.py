@@ -7,7 +7,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
 from leaps.frontend import TRIM_MIDDLE, FrontEnd
-from leaps.spice import Corner, SimulationError, work_folder
+from leaps.spice import bench_main, Corner, work_folder
 
 
 def main():
@@ -22,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("offset", main)

@@ -8,7 +8,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
 from leaps.frontend import DOUT, EDGE, PERIOD, FrontEnd, deck, pin_drivers, pwl
-from leaps.spice import CELL_LOGIC, Corner, SimulationError, read_wrdata, run_deck, work_folder
+from leaps.spice import CELL_LOGIC, Corner, SimulationError, bench_main, read_wrdata, run_deck, work_folder
 
 RAMP_END = 1e-6
 FIRST_RELEASE = 2e-6
@@ -80,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"powerdown: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("powerdown", main)

@@ -9,7 +9,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure, stress
 from leaps.frontend import COSIM_LOGIC, DOUT, DUT, EDGE, PERIOD, TRIM_MIDDLE, deck, pin_drivers, pwl
-from leaps.spice import TOP_LEVEL, Corner, SimulationError, run_deck, work_folder
+from leaps.spice import TOP_LEVEL, bench_main, Corner, run_deck, work_folder
 
 WAVES = "stress_waves.txt"
 CLOCK_START = 400e-9
@@ -153,8 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, stress.StressError, measure.MeasureError, OSError) as error:
-        print(f"stress: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("stress", main, (stress.StressError, OSError,))

@@ -7,7 +7,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
 from leaps.frontend import TRIM_CODES, TRIM_MIDDLE, Sequence, top_samples
-from leaps.spice import Corner, SimulationError, work_folder
+from leaps.spice import bench_main, Corner, work_folder
 
 DWELL = 100e-9
 
@@ -39,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("trim", main)

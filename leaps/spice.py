@@ -142,3 +142,13 @@ def read_wrdata(path, count):
         for index in range(count):
             columns[index].append(values[2 * index + 1])
     return times, columns
+
+
+def bench_main(name, main, errors=()):
+    """Run a command bench; a failed simulation or measurement exits 1 with its message."""
+    from .measure import MeasureError
+    try:
+        main()
+    except (SimulationError, MeasureError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
