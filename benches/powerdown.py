@@ -47,7 +47,8 @@ def main():
     for begin in (first_start, second_start):
         start += [(begin, 0), (begin + EDGE, vdd), (begin + PERIOD / 2, vdd), (begin + PERIOD / 2 + EDGE, 0)]
     start = [(0, 0)] + start + [(stop, 0)]
-    vin = (0.5 + 0.3 / measure.CODES) * vdd
+    # a bin centre keeps every decision at least half an LSB from balance
+    vin = (128.5 / measure.CODES) * vdd
     body = pin_drivers(vdd, trim, pd_points=pd, clk_start=clock_delay, start_points=start,
                        vin_source=f"vin vin_src 0 {vin:.9g}")
     body = body.replace(f"vdd vdd 0 {vdd}", f"vdd vdd 0 {pwl([(0, 0), (RAMP_END, vdd), (stop, vdd)])}")

@@ -66,24 +66,52 @@ def write_spiceinit(folder):
 
 
 FINE_STEP = "1n"
+STALLS = ("timestep too small", "operating point", "gmin stepping failed")
+
+
+def _finer(text):
+    return re.sub(r"(?m)^(tran \S+ \S+ 0) \S+$", rf"\1 {FINE_STEP}", text)
+
+
+def _trapezoidal(text):
+    return re.sub(r"(?m)^\.option method=gear", ".option method=trap", _finer(text))
+
+
+def _from_zero(text):
+    return re.sub(r"(?m)^(tran \S+ \S+ 0 \S+)$", r"\1 uic", _finer(text))
+
+
+# each retry is logged; none changes the circuit or a measure
+RETRIES = (("fine", _finer, "with a 1 ns step limit"),
+           ("trap", _trapezoidal, "with trapezoidal integration"),
+           ("uic", _from_zero, "from zero initial conditions, without an operating point"))
 
 
 def run_deck(folder, name, text, expect):
     """Run one deck in folder and return the values it printed for the names in expect.
 
-    A transient that stops on 'timestep too small' is run once more with the
-    largest step cut to 1 ns, which has cleared every such stop met so far.
+    A run that stalls (time step too small, or no operating point) is run again
+    with a 1 ns step limit, then with trapezoidal integration, then from zero
+    initial conditions. These cleared every stall met so far.
     """
     try:
         return _run_once(folder, name, text, expect)
     except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if not any(stall in str(error).lower() for stall in STALLS):
             raise
-        finer = re.sub(r"(?m)^(tran \S+ \S+ 0) \S+$", rf"\1 {FINE_STEP}", text)
-        if finer == text:
-            raise
-        print(f"{name}: timestep too small, run again with a {FINE_STEP} step limit", file=sys.stderr)
-        return _run_once(folder, f"{name}_fine", finer, expect)
+        last = error
+    for suffix, change, how in RETRIES:
+        changed = change(text)
+        if changed == text:
+            continue
+        print(f"{name}: {str(last)[:160]}; run again {how}", file=sys.stderr)
+        try:
+            return _run_once(folder, f"{name}_{suffix}", changed, expect)
+        except SimulationError as error:
+            if not any(stall in str(error).lower() for stall in STALLS):
+                raise
+            last = error
+    raise last
 
 
 def _run_once(folder, name, text, expect):

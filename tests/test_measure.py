@@ -134,3 +134,33 @@ def test_read_wrdata(tmp_path):
     path.write_text("0 x 0 1\n")
     with pytest.raises(SimulationError):
         read_wrdata(path, 2)
+
+
+def test_run_deck_retries_a_stall(monkeypatch, tmp_path):
+    from leaps import spice
+    texts = []
+
+    def fake(folder, name, text, expect):
+        texts.append(text)
+        if len(texts) < 3:
+            raise SimulationError("deck: Timestep too small; time = 1e-6")
+        return {"dec": 1.0}
+
+    monkeypatch.setattr(spice, "_run_once", fake)
+    deck = ".option method=gear reltol=1e-4\ntran 1n 3e-06 0 20n\n"
+    assert spice.run_deck(tmp_path, "d", deck, ["dec"]) == {"dec": 1.0}
+    assert "0 1n\n" in texts[1] and "method=trap" in texts[2]
+
+
+def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
+    from leaps import spice
+    calls = []
+
+    def fake(folder, name, text, expect):
+        calls.append(name)
+        raise SimulationError("deck: no value printed for dec")
+
+    monkeypatch.setattr(spice, "_run_once", fake)
+    with pytest.raises(SimulationError, match="no value printed"):
+        spice.run_deck(tmp_path, "d", "tran 1n 3e-06 0 20n\n", ["dec"])
+    assert calls == ["d"]
