@@ -83,7 +83,7 @@ Findings
    * - C1
      - medium
      - The wake-up case slept for only a few microseconds, so VDDL never collapsed, and the first wake from a discharged VDDL was not judged.
-     - The powerdown bench converts 2 us after the first PD release, following the VDD ramp with VDDL at 0 V, and again after the sleep, and prints the worse error of the two.
+     - The powerdown bench converts 2 us after the first PD release, following the VDD ramp with VDDL at 0 V, and again after the sleep, both with the trim found in place at that corner, and prints the worse error of the two.
      - powerdown (wake_up): built.
    * - C2
      - high
@@ -114,3 +114,11 @@ One thread per ngspice run, on this machine. Figures are CPU seconds of ngspice 
      - 5 s
    * - One whole conversion of the macro with d_cosim logic (12 us)
      - 38 s
+   * - convert at tt (trim search and eight conversions, ``signoff sim``)
+     - 449 s
+   * - stress at one corner (three conversions and a power-down, d_cosim)
+     - 85 to 98 s
+   * - ``signoff run signoff/leaps.toml``, every bench, corner and sample (.ci/run on a clean clone, 33 minutes on 8 cores)
+     - 13,200 s
+
+The offset rows dominate the whole run: 40 mismatch samples of about 33 decisions each. A stalled run is repeated with a finer step, then trapezoidal integration, then zero initial conditions, and each repeat adds its own cost.

@@ -92,7 +92,8 @@ def run_deck(folder, name, text, expect):
 
     A run that stalls (time step too small, or no operating point) is run again
     with a 1 ns step limit, then with trapezoidal integration, then from zero
-    initial conditions. These cleared every stall met so far.
+    initial conditions, and each stall is written to retries.log in the folder.
+    Only a run that completes gives values.
     """
     try:
         return _run_once(folder, name, text, expect)
@@ -104,7 +105,8 @@ def run_deck(folder, name, text, expect):
         changed = change(text)
         if changed == text:
             continue
-        print(f"{name}: {str(last)[:160]}; run again {how}", file=sys.stderr)
+        with open(folder / "retries.log", "a") as log:
+            log.write(f"{name}: {last}\n{name}: run again {how}\n")
         try:
             return _run_once(folder, f"{name}_{suffix}", changed, expect)
         except SimulationError as error:

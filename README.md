@@ -16,9 +16,25 @@ LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-
 
 ## Results
 
-Every figure comes from the schematic (transistor level with estimated wire loads) in ngspice 45 with the kit's models, from the `signoff run signoff/leaps.toml` of this revision unless another run is named. No block is drawn yet, so there is no figure from an extracted layout, and there is no model yet.
+Every figure comes from the schematic (transistor level with estimated wire loads) in ngspice 45 with the kit's models, from the run named below the table. No block is drawn yet, so there is no figure from an extracted layout, and there is no model yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Conversion error after trim, eight levels (error_lsb) | 1 LSB | 0.057 | 0.320 | 0.057 | schematic |
+| Trim code found in place (trim_code) | reported | 10 | 11 | 9 | schematic |
+| Energy per conversion (energy_pj) | 50 pJ | 22.9 | | | schematic |
+| Top-plate leakage error, TOP at 1.5 VDD for 9 cycles (leak.error_lsb) | 0.25 LSB | | | 0.030 (1.1 V), 0.030 (1.3 V) | schematic |
+| Least margin to a voltage rating at 1.3 V (margin_v) | 0 V or more | 0.045 | 0.033 | 0.066 | schematic |
+| Largest trim step referred to the input (step_max_mv) | 3 mV | 2.34 | 2.16 | 2.55 | schematic |
+| Array weight error, project row (weight_error_lsb) | 0.25 LSB | 0.000 | 0.000 | 0.000 | schematic |
+| Sleep current (idd_na) | 300 nA at ff_hot | 2.1 (reported) | | 62.4 | schematic |
+| Wake-up conversion error (wake_error_lsb) | 1 LSB | 0 | no value (stall) | 0 | schematic |
+| Offset after trim, 20 samples (residual_lsb, worst) | 0.5 LSB | | 0.234 | 0.234 | schematic |
+| Offset before trim, 20 samples (untrimmed_mv, sigma) | reported | | 4.18 | 5.17 | schematic |
+| Model against transistors (model_error_lsb) | 1 LSB | no model yet | | | |
+| SNDR on the model (stretch) | 47 dB | no model yet | | | |
+
+The figures come from `.ci/run` on a clean clone of revision 7cd5039 (`signoff run signoff/leaps.toml`, 47 minutes on 8 cores). The wake-up row has no value at ss_cold because ngspice stalls there, and it stands in signoff/pending. A blank cell is a corner at which the row is not judged.
 
 ## Pins
 
@@ -73,7 +89,7 @@ make convert    # main job: trim search and the eight levels at tt on the whole 
 make test       # builds the logic and the array netlist, runs the tests
 ```
 
-`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner (about 40 minutes on 8 cores). `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner (about 50 minutes on 8 cores). `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Open items
 
