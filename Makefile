@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/leaps.toml
 
-.PHONY: all rtl cdac-check test convert signoff crossings clean
+.PHONY: all rtl cdac-check layout test convert signoff crossings clean
 
-all: rtl cdac-check
+all: rtl cdac-check layout
 
 rtl:
 	$(MAKE) -C rtl all
@@ -11,8 +11,11 @@ rtl:
 # the array netlist is generated; the committed copy must match its generator
 cdac-check:
 	mkdir -p build
-	$(PYTHON) scripts/gen_cdac.py build/cdac.spice
+	$(PYTHON) ip/gen_cdac.py build/cdac.spice
 	cmp ip/cdac.spice build/cdac.spice
+
+layout:
+	$(PYTHON) scripts/draw_layout.py --output build/layout
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -22,6 +25,11 @@ convert: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+.PHONY: rules
+rules:
+	@test -n "$(wildcard build/layout/*.gds)" || { echo "rules: no layout in build/layout" >&2; exit 1; }
+	$(PYTHON) scripts/check_rules.py $(wildcard build/layout/*.gds)
 
 clean:
 	rm -rf build

@@ -7,10 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
-from leaps.frontend import FrontEnd, conversion
+from leaps.frontend import FrontEnd, conversions
 from leaps.spice import bench_main, Corner, work_folder
-
-LEVEL_WORKERS = 4
 
 
 def main():
@@ -18,21 +16,27 @@ def main():
     folder = work_folder()
     vdd = corner.vdd
 
-    trim, residual, offsets = FrontEnd(corner, folder / "trim").trim_search()
-    for code, offset in sorted(offsets.items()):
+    front_end = FrontEnd(corner, folder / "trim")
+    result = front_end.trim_search()
+    trim = result.code
+    for code, offset in sorted(result.offsets.items()):
         print(f"offset_trim{code}_mv = {offset * 1e3:.4f}")
     print(f"trim_code = {trim}")
-    print(f"residual_lsb = {abs(residual) / vdd * measure.CODES:.4f}")
+    print(f"residual_lsb = {abs(result.residual) / vdd * measure.CODES:.4f}")
+    print(f"decisions = {front_end.runs}")
 
+    # four runs of two back-to-back conversions, each with a large input
+    # change between them
     levels = measure.ideal_levels(vdd)
-
-    def convert(index):
-        vin = levels[index]
-        step_to = vdd if vin < vdd / 2 else 0.0
-        return conversion(corner, folder, vin, trim, f"level_{index}", step_to=step_to)
-
-    with ThreadPoolExecutor(max_workers=LEVEL_WORKERS) as pool:
-        codes = list(pool.map(convert, range(len(levels))))
+    pairs = [(0, 7), (6, 1), (2, 5), (4, 3)]
+    with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
+        results = list(pool.map(
+            lambda pair: conversions(corner, folder, [levels[k] for k in pair], trim, f"levels_{pair[0]}_{pair[1]}"),
+            pairs))
+    codes = [None] * len(levels)
+    for pair, pair_codes in zip(pairs, results):
+        for index, code in zip(pair, pair_codes):
+            codes[index] = code
     for index, (vin, code) in enumerate(zip(levels, codes)):
         print(f"level{index}_code = {code}")
         print(f"level{index}_error_lsb = {measure.code_error_lsb(vin, vdd, code):.4f}")

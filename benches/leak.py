@@ -21,7 +21,10 @@ def main():
     reads = {"top_before": sequence.rise(2) - 20e-9,
              "top_held": sequence.rise(2) + 0.6 * PERIOD,
              "top_end": sequence.rise(11) - 10e-9}
-    top = top_samples(corner, work_folder(), "leak", sequence, 0.0, TRIM_MIDDLE, reads)
+    # the kit's tolerances resolve top only to reltol times 1.9 V, some 0.04 LSB,
+    # so this run resolves 2 uV
+    top = top_samples(corner, work_folder(), "leak", sequence, 0.0, TRIM_MIDDLE, reads,
+                      options="reltol=1e-6 vntol=1e-9")
 
     gain = (top["top_held"] - top["top_before"]) / (vdd / 2)
     if not 0.5 < gain <= 1.0:

@@ -13,11 +13,10 @@ from leaps.spice import bench_main, Corner, work_folder
 def main():
     corner = Corner.from_environment()
     front_end = FrontEnd(corner, work_folder())
-    untrimmed = front_end.offset_v(TRIM_MIDDLE, "untrimmed")
-    trim, residual, _ = front_end.trim_search()
-    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
-    print(f"trim_code = {trim}")
-    print(f"residual_lsb = {abs(residual) / corner.vdd * measure.CODES:.4f}")
+    result = front_end.trim_search()
+    print(f"untrimmed_mv = {result.offsets[TRIM_MIDDLE] * 1e3:.4f}")
+    print(f"trim_code = {result.code}")
+    print(f"residual_lsb = {abs(result.residual) / corner.vdd * measure.CODES:.4f}")
     print(f"decisions = {front_end.runs}")
 
 

@@ -25,7 +25,7 @@ def main():
     folder = work_folder()
 
     # the wake conversions run trimmed, as every conversion is
-    trim, _, _ = FrontEnd(corner, folder / "trim").trim_search()
+    trim = FrontEnd(corner, folder / "trim").trim_search().code
     print(f"trim_code = {trim}")
 
     # clock phase: a rising edge lands START_LEAD after each start, the

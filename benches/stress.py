@@ -16,6 +16,7 @@ CLOCK_START = 400e-9
 PD_DELAY = 200e-9
 PD_LENGTH = 2e-6
 INPUT_EDGE = 1e-9
+INPUT_HOLD = 20e-9
 WAKE_CYCLES = 3
 
 
@@ -23,7 +24,9 @@ class Schedule:
     """Edge times of back-to-back conversions.
 
     READY needs two clock edges after reset, so the first conversion starts at
-    the third rising edge.
+    the third rising edge. The input steps full scale 20 ns after rise 2 of
+    the first two conversions, once up and once down, just after the input
+    switches have opened.
     """
 
     def __init__(self):
@@ -37,12 +40,11 @@ class Schedule:
 
     @property
     def step_up(self):
-        return self.rise(0, 11) + PERIOD / 2
+        return self.rise(0, 2) + INPUT_HOLD
 
     @property
     def step_down(self):
-        # late in cycle 2, once bpswitch has opened the input switches
-        return self.rise(1, 2.85)
+        return self.rise(1, 2) + INPUT_HOLD
 
     @property
     def pd_high(self):

@@ -3,8 +3,13 @@
 .subckt bpswitch vin track sample d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 vdd vss
 
-* tgs open about 250 ns after sample rises, once refsw has boosted its well,
-* so top is frozen before the input lets go
+* input tgs turn off 11 to 17 ns after sample rises, once refsw's m1 is off,
+* so the bottom plates float with the sample and the input is free again. the
+* drivers wait about 250 ns more, until refsw has boosted its well
+xsf1 sample sf1 vdd vss bps_inv
+xsfr sf1 sf2 vss rhigh w=0.5u l=50u
+xsfc vdd sf2 vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+xsf2 sf2 sfast vdd vss bps_inv
 xsd1 sample sd1 vdd vss bps_inv
 xsdr sd1 sd2 vss rhigh w=0.5u l=220u
 * pmos capacitor to vdd: sd2 sits at vdd in sleep, where a thin-oxide cap
@@ -12,19 +17,23 @@ xsdr sd1 sd2 vss rhigh w=0.5u l=220u
 xsdc vdd sd2 vdd vdd sg13_lv_pmos w=8u l=10u ng=1
 xsd3 sd2 sdel vdd vss bps_inv
 xtrb track trackb vdd vss bps_inv
-* sdel drives the top pmos: it is high before track falls, so the stack node is
-* already low when the trackb edge arrives and is not kicked above vdd
-xreq sdel trackb tgreq vdd vss bps_nor2
+* the slow inputs drive the top pmos: they are high before track falls, so
+* the stack node is already low when the trackb edge arrives and is not
+* kicked above vdd
+xreq sfast trackb tgreq vdd vss bps_nor2
 xreqb tgreq tgreqb vdd vss bps_inv
+xdreq sdel trackb drvreqb vdd vss bps_nor2
 
 * non-overlap between tgs and drivers
-xtg tgreqb drvlate tgon vdd vss bps_nor2
-xdrv tgreq tglate drvon vdd vss bps_nor2
+* the tgs turn on over some 10 ns, so the bottom plates move slowly enough
+* for m1 to hold top at vdd after a full-scale input change, and off fast
+xtg tgreqb drvlate tgon vdd vss bps_nor2_soft
+xdrv drvreqb tglate drvon vdd vss bps_nor2
 xtgd1 tgon tgd1 vdd vss bps_slowinv
 xtgd2 tgd1 tglate vdd vss bps_slowinv
 xdrd1 drvon drd1 vdd vss bps_slowinv
 xdrd2 drd1 drvlate vdd vss bps_slowinv
-xtgb tgon tgonb vdd vss bps_inv
+xtgb tgon tgonb vdd vss bps_inv_soft
 xdrb drvon drvonb vdd vss bps_inv
 
 * input tgs, widths follow the group weight
@@ -60,16 +69,16 @@ xdr1 d0 drvon drvonb b1 vdd vss bps_driver wn=0.15u wp=0.48u
 * terminating unit only ever goes low
 xdr0 b0 drvon vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* trim drivers: code 16 while the tgs are on, trim pins after
-xtm4 trim4 tgon t4n vdd vss bps_nor2
+* trim drivers: code 16 until the drivers turn on, trim pins after
+xtm4 trim4 drvonb t4n vdd vss bps_nor2
 xtm4o t4n t4 vdd vss bps_inv
-xtm3 tgon trim3 t3n vdd vss bps_nandb
+xtm3 drvonb trim3 t3n vdd vss bps_nandb
 xtm3o t3n t3 vdd vss bps_inv
-xtm2 tgon trim2 t2n vdd vss bps_nandb
+xtm2 drvonb trim2 t2n vdd vss bps_nandb
 xtm2o t2n t2 vdd vss bps_inv
-xtm1 tgon trim1 t1n vdd vss bps_nandb
+xtm1 drvonb trim1 t1n vdd vss bps_nandb
 xtm1o t1n t1 vdd vss bps_inv
-xtm0 tgon trim0 t0n vdd vss bps_nandb
+xtm0 drvonb trim0 t0n vdd vss bps_nandb
 xtm0o t0n t0 vdd vss bps_inv
 
 * estimated wire loads, about 0.2 fF/um of metal2
@@ -86,6 +95,12 @@ xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 .ends bps_inv
 
+* weak pull-down, so tgonb follows the slow rise of tgon
+.subckt bps_inv_soft a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=2u ng=1
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
+.ends bps_inv_soft
+
 * long channels set a few ns of delay
 .subckt bps_slowinv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.3u l=1u ng=1
@@ -100,6 +115,15 @@ xpb y b mid vdd sg13_lv_pmos w=1u l=0.2u ng=1
 .ends bps_nor2
 
 * y = not(b and not a), so the output inverter gives b while a is low
+* the always-on long pmos limits the pull-up current for a slow rising edge
+.subckt bps_nor2_soft a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpl limit vss vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+xpa mid a limit vdd sg13_lv_pmos w=1u l=0.2u ng=1
+xpb y b mid vdd sg13_lv_pmos w=1u l=0.2u ng=1
+.ends bps_nor2_soft
+
 .subckt bps_nandb a b y vdd vss
 xia ab a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpa ab a vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
@@ -117,8 +141,10 @@ xupd pub d vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 xupp pub en vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 xdnd pd d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdne pd enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdnp1 pdm d vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1
-xdnp2 pd enb pdm vdd sg13_lv_pmos w=1u l=0.2u ng=1
+* enb on the supply side keeps the stack node near ground while disabled, so
+* a rising d can't kick it above vdd
+xdnp1 pdm enb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1
+xdnp2 pd d pdm vdd sg13_lv_pmos w=1u l=0.2u ng=1
 xoutp y pub vdd vdd sg13_lv_pmos w={wp} l=0.2u ng=1
 xoutn y pd vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends bps_driver

@@ -8,14 +8,7 @@
 xhead vddl pd vdd vdd sg13_hv_pmos w=60u l=0.5u ng=12
 
 * vddl decoupling, about 10 pF of thin gate oxide
-xdec0 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
-xdec1 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
-xdec2 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
-xdec3 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
-xdec4 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
-xdec5 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
-xdec6 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
-xdec7 vss vddl vss vss sg13_lv_nmos w=10u l=10u ng=1
+xdec vss vddl vss vss sg13_lv_nmos w=80u l=10u ng=8
 
 * pd inverter on vdd, long pmos for leakage
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -5,13 +5,16 @@
 xm1 top gate vdd well sg13_hv_pmos w=44u l=0.5u ng=8
 
 * gate level shifter, supplied from the boosted well
-* the pull-ups are kept weak because they fight the pull-downs with the well at 2 VDD, and that charge comes out of Cb
-xn1a gate sample_b vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xn1b gate_b sample vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1
-xp1a gate gate_b well well sg13_hv_pmos w=0.35u l=0.5u ng=1
-xp1b gate_b gate well well sg13_hv_pmos w=0.3u l=0.5u ng=1
-* holds gate_b within 0.2 V of ground when the gate edge couples into it at sample fall
-xcgb gate_b vss cap_cmim w=2.3u l=2.3u
+* p1a turns m1 off within 6 ns (ff_hot) to 14 ns (ss_cold, 1.1 v), so the
+* input tgs can open soon after. it fights n1a at sample fall until gate_b
+* is up, and that charge comes out of cb: at 2 um the well then landed 0.23 v
+* under vdd when it was let down, at 1 um 0.15 v
+xn1a gate sample_b vss vss sg13_hv_nmos w=4u l=0.6u ng=2
+xn1b gate_b sample vss vss sg13_hv_nmos w=1.5u l=0.6u ng=1
+xp1a gate gate_b well well sg13_hv_pmos w=1u l=0.5u ng=1
+xp1b gate_b gate well well sg13_hv_pmos w=0.6u l=0.5u ng=1
+* holds gate_b within 0.15 v of ground when the gate edge couples into it at sample fall
+xcgb gate_b vss cap_cmim w=4u l=4u
 
 * well precharge and its level shifter
 xm2 vdd pgate well well sg13_hv_pmos w=1u l=0.5u ng=1
@@ -50,8 +53,10 @@ xbcp bottom_c bottom_a vdd vdd sg13_hv_pmos w=0.15u l=1u ng=1
 xcbc bottom_c vss cap_cmim w=2.6u l=2.6u
 xbbn bottom_b bottom_c vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xbbp bottom_b bottom_c vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
-* the pull-up must stay stiff while the falling gate couples into the well through M1
-xbn bottom bottom_b vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+* the pull-up must stay stiff while the falling gate couples into the well through M1.
+* the weak pull-down lets the well down over some 10 ns, so gate_b, which
+* xcgb holds back, can follow it through p1b
+xbn bottom bottom_b vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1
 xbp bottom bottom_b vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
 
 * precharge enable
@@ -67,9 +72,4 @@ xrbp precharge bottom_high precharge_m vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xpn precharge_b precharge vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xpp precharge_b precharge vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 
-* estimated loads, removed once the layout is extracted
-* well: n-wells of M1 and the pump pMOS to substrate, about 150 um2 and 70 um of edge
-xcwwell well vss cparasitic c=45f
-xcwgate gate vss cparasitic c=5f
-xcwbottom bottom vss cparasitic c=10f
 .ends refsw

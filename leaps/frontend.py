@@ -5,21 +5,20 @@ by a timed sequence through kit buffers on vddl, so a run stops after the msb
 decision. Whole conversions run the RTL under d_cosim.
 """
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from . import measure
-from .spice import COSIM_LOGIC, TOP_LEVEL, SimulationError, kit_cells, run_deck
+from . import measure, search
+from .spice import COSIM_LOGIC, TOP_LEVEL, SimulationError, kit_cells, nodesets, run_deck, run_log
 
 PERIOD = 1 / 1.2e6
 EDGE = 0.1e-9
 START_TIME = 200e-9
 TRIM_MIDDLE = 16
 TRIM_CODES = 32
-SEARCH_SPAN_LSB = 12
-BISECTIONS = 8
-DECISION_TRACK_CYCLES = 1.0
-WORKERS = 2
+FLIP_TOLERANCE_LSB = 0.1
+DECISION_LEAD = 50e-9
+DECISION_WINDOW = 50e-9
+INTEGRATION_DROP = 0.1
 
 DOUT = [f"dout{k}" for k in range(7, -1, -1)]
 D_BITS = [f"d{k}" for k in range(7, -1, -1)]
@@ -30,9 +29,13 @@ def pwl(points):
 
 
 def pulse_points(level, windows, stop):
+    """Pulses of level in the windows; a window that begins before 0 is high from the start."""
     points = [(0.0, 0.0)]
     for begin, end in windows:
-        points += [(begin, 0.0), (begin + EDGE, level)]
+        if begin <= 0:
+            points = [(0.0, level)]
+        else:
+            points += [(begin, 0.0), (begin + EDGE, level)]
         if end + EDGE < stop:
             points += [(end, level), (end + EDGE, 0.0)]
     if points[-1][0] < stop:
@@ -60,13 +63,11 @@ class Sequence:
     compare_cycles: tuple = (3,)
     stop_cycle: float = 4.0
     reads: dict = field(default_factory=dict)
-    track_cycles: float = 2.0
+    origin: float = START_TIME
 
     def rise(self, cycle):
-        """Time of a clock rise; a shortened track phase moves every rise from 2 on."""
-        if cycle < 2:
-            return START_TIME + cycle * PERIOD * self.track_cycles / 2
-        return START_TIME + (cycle - 2 + self.track_cycles) * PERIOD
+        """Time of a clock rise, counted from rise 0 at origin."""
+        return self.origin + cycle * PERIOD
 
     @property
     def stop(self):
@@ -90,8 +91,7 @@ class Sequence:
             lines.append(f"v{name} {name}_s vss {pwl(step_points(vdd, steps, 7 - bit, stop))}")
         for name in ["track", "sample", "ckc"] + D_BITS:
             lines.append(f"x{name} {name} {name}_s vddl vss sg13g2_buf_2")
-        for name in DOUT + ["done", "ready"]:
-            lines.append(f"x{name} {name} vddl vss sg13g2_tielo")
+        # dout, done and ready only reach the pins and the clamps, so they are left undriven
         lines.append(".ends sar_ctrl")
         return "\n".join(lines)
 
@@ -113,14 +113,13 @@ def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vi
     pd = pwl(pd_points) if pd_points else "0"
     lines.append(f"vpd pd_s 0 {pd}")
     lines.append("xpd pd pd_s vbench 0 sg13g2_buf_1")
-    if clk_start is None:
-        lines.append("vclk clk_s 0 0")
-    else:
+    # the stand-in sequence reads neither clk nor start
+    if clk_start is not None:
         lines.append(f"vclk clk_s 0 pulse(0 {vdd} {clk_start:.6g} {EDGE} {EDGE} "
                      f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
-    lines.append(f"vstart start_s 0 {pwl(start_points) if start_points else '0'}")
-    lines.append("xclk clk clk_s vbench 0 sg13g2_buf_1")
-    lines.append("xstart start start_s vbench 0 sg13g2_buf_1")
+        lines.append(f"vstart start_s 0 {pwl(start_points) if start_points else '0'}")
+        lines.append("xclk clk clk_s vbench 0 sg13g2_buf_1")
+        lines.append("xstart start start_s vbench 0 sg13g2_buf_1")
     return "\n".join(lines)
 
 
@@ -137,7 +136,6 @@ def deck(title, corner, body, logic, saves, analysis, prints):
         f".include {kit_cells()}",
         f".include {TOP_LEVEL}",
         logic,
-        ".option method=gear reltol=1e-4",
         body,
         DUT,
         ".control",
@@ -159,99 +157,130 @@ class FrontEnd:
         self.corner = corner
         self.folder = folder
         self.runs = 0
+        self.nodesets = None
 
-    def decision(self, vin, trim, tag):
-        """1 if the msb decision keeps the bit (vin above the threshold)."""
+    @property
+    def lsb(self):
+        return self.corner.vdd / measure.CODES
+
+    def probe_deck(self, vin, trim, analysis, prints, saves):
+        """Deck of one msb decision, with the settled track phase as its operating point."""
         vdd = self.corner.vdd
-        # one cycle of tracking settles the array to a few uV from 0 V at
-        # ss_cold; sampling to decision keeps the timing of the logic
-        sequence = Sequence(vdd=vdd, track_cycles=DECISION_TRACK_CYCLES)
-        read = sequence.rise(4) - 30e-9
+        body = pin_drivers(vdd, trim, vin_source=f"vin vin_src 0 {vin:.9g}")
+        if self.nodesets:
+            body += "\n" + self.nodesets
+        return deck("leaps front-end decision", self.corner, body, self.sequence.stand_in(),
+                    saves, analysis, prints)
+
+    @property
+    def sequence(self):
+        sequence = Sequence(vdd=self.corner.vdd, origin=DECISION_LEAD - 2 * PERIOD)
+        sequence.stop_cycle = 3.5 + DECISION_WINDOW / PERIOD
+        return sequence
+
+    def settle(self):
+        """Nodesets from the operating point at mid-scale, shared by every probe.
+
+        Without them each probe's operating point takes some 1,400 Newton
+        iterations of gmin stepping.
+        """
+        text = self.probe_deck(self.corner.vdd / 2, TRIM_MIDDLE, "op", ["print all"], ["all"])
+        self.nodesets = nodesets(run_log(self.folder, "operating_point", text))
+
+    def probe(self, vin, trim):
+        """The msb decision at vin (1 keeps the bit) and the integration lead.
+
+        The run begins just before rise 2 and ends once the decision is
+        latched. The lead is the time by which int_n reaches a drop of a
+        tenth of vdd after int_p.
+        """
+        if self.nodesets is None:
+            self.settle()
+        vdd = self.corner.vdd
+        sequence = self.sequence
+        decide = sequence.rise(3) + PERIOD / 2
+        level = (1 - INTEGRATION_DROP) * vdd
+        prints = measure_at("dec", "xdut.dec", sequence.stop - 1e-9)
+        for side in ("p", "n"):
+            prints.append(f"meas tran t_{side} when v(xdut.xcomp.int_{side})={level:.6g} fall=1 from={decide:.6g}")
+        # the difference is taken in ngspice, because echo keeps only six digits of each time
+        prints += ["let lead_ps = (t_n - t_p) * 1e12", 'echo "lead_ps = $&lead_ps"']
         self.runs += 1
-        text = deck(
-            "leaps front-end decision", self.corner,
-            pin_drivers(vdd, trim, vin_source=f"vin vin_src 0 {vin:.9g}"),
-            sequence.stand_in(), ["v(xdut.dec)"],
-            f"tran 1n {sequence.stop:.6g} 0 20n",
-            measure_at("dec", "xdut.dec", read))
-        values = run_deck(self.folder / tag, f"decision_{self.runs}", text, ["dec"])
-        return measure.logic_level(values["dec"], vdd)
+        text = self.probe_deck(vin, trim, f"tran 1n {sequence.stop:.6g} 0 20n", prints,
+                               ["v(xdut.dec)", "v(xdut.xcomp.int_p)", "v(xdut.xcomp.int_n)"])
+        values = run_deck(self.folder / f"trim{trim}", f"decision_{self.runs}", text, ["dec", "lead_ps"])
+        return measure.logic_level(values["dec"], vdd), values["lead_ps"] * 1e-12
 
-    def offset_v(self, trim, tag):
+    def flip(self, trim, guess, last=None):
+        """Input level at which the msb decision flips, at one trim code."""
+        return search.flip_level(
+            lambda vin: self.probe(vin, trim), guess, step=self.lsb,
+            tolerance=FLIP_TOLERANCE_LSB * self.lsb,
+            figure_at_flip=last.figure if last else 0.0, slope=last.slope if last else None)
+
+    def offset_v(self, trim):
         """Input level at which the msb decision flips, less vdd / 2."""
-        vdd = self.corner.vdd
-        lsb = vdd / measure.CODES
-        low, high = vdd / 2 - SEARCH_SPAN_LSB * lsb, vdd / 2 + SEARCH_SPAN_LSB * lsb
-        if self.decision(low, trim, tag) or not self.decision(high, trim, tag):
-            raise SimulationError(f"offset at trim {trim} lies outside {SEARCH_SPAN_LSB} LSB")
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            if self.decision(middle, trim, tag):
-                high = middle
-            else:
-                low = middle
-        return (low + high) / 2 - vdd / 2
+        return self.flip(trim, self.corner.vdd / 2).level - self.corner.vdd / 2
 
     def trim_search(self):
-        """Trim code of least in-place offset, with the offsets around it.
+        """Trim code of least in-place offset, with the offsets measured on the way.
 
-        Bisects the code on the decision at vdd / 2, then measures the level at
-        the two codes that bracket zero and keeps the smaller.
+        Starts at code 16, predicts the code from half an LSB a step, and walks
+        to the two codes that bracket zero.
         """
-        vdd = self.corner.vdd
-        low, high = 0, TRIM_CODES - 1
-        if not self.decision(vdd / 2, low, "search"):
-            bracket = [low]
-        elif self.decision(vdd / 2, high, "search"):
-            bracket = [high]
-        else:
-            while high - low > 1:
-                middle = (low + high) // 2
-                if self.decision(vdd / 2, middle, "search"):
-                    low = middle
-                else:
-                    high = middle
-            bracket = [low, high]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            offsets = list(pool.map(lambda code: self.offset_v(code, f"level_{code}"), bracket))
-        index, residual = measure.nearest_to_zero(offsets)
-        return bracket[index], residual, dict(zip(bracket, offsets))
+        return search.trim_search(self.flip, self.corner.vdd / 2, TRIM_CODES,
+                                  self.lsb / 2, TRIM_MIDDLE)
 
 
-def conversion(corner, folder, vin, trim, tag, step_to=None):
-    """One whole conversion with the RTL under d_cosim; returns the code.
+def conversions(corner, folder, levels, trim, tag):
+    """Back-to-back conversions with the RTL under d_cosim; returns the codes.
 
-    With step_to, the input jumps there late in cycle 2, after the input
-    switches have opened, and the code must not see it.
+    START stays high, so each conversion follows the last. Late in cycle 2,
+    after the input switches have opened, the input jumps to the rail
+    farther from the next level, and the code must not see it. At rise 11
+    it moves to the next level, a change of most of full scale.
     """
     vdd = corner.vdd
     clk_start = 400e-9
-    launch = clk_start + 2 * PERIOD
-    read = launch + 11 * PERIOD + PERIOD / 2
-    stop = read + 10e-9
-    if step_to is None:
-        source = f"vin vin_src 0 {vin:.9g}"
-    else:
-        jump = launch + 2.85 * PERIOD
-        source = f"vin vin_src 0 {pwl([(0, vin), (jump, vin), (jump + 1e-9, step_to), (stop, step_to)])}"
+    launch = [clk_start + (2 + 12 * k) * PERIOD for k in range(len(levels))]
+    reads = [time + 11 * PERIOD + PERIOD / 2 for time in launch]
+    stop = reads[-1] + 10e-9
+
+    points = [(0, levels[0])]
+    for k, vin in enumerate(levels):
+        following = levels[k + 1] if k + 1 < len(levels) else vin
+        far = 0.0 if following > vdd / 2 else vdd
+        jump = launch[k] + 2.85 * PERIOD
+        points += [(jump, vin), (jump + 1e-9, far)]
+        if k + 1 < len(levels):
+            points += [(reads[k], far), (reads[k] + 1e-9, following)]
+    points.append((stop, points[-1][1]))
+
     body = pin_drivers(vdd, trim, pd_points=[(0, vdd), (100e-9, vdd), (100e-9 + EDGE, 0), (stop, 0)],
-                       clk_start=clk_start, start_points=[(0, vdd), (stop, vdd)], vin_source=source)
+                       clk_start=clk_start, start_points=[(0, vdd), (stop, vdd)],
+                       vin_source=f"vin vin_src 0 {pwl(points)}")
     prints = []
-    for name in DOUT:
-        prints += measure_at(name, name, read)
+    names = []
+    for k, read in enumerate(reads):
+        for name in DOUT:
+            prints += measure_at(f"{name}_{k}", name, read)
+            names.append(f"{name}_{k}")
     text = deck("leaps conversion", corner, body, f".include {COSIM_LOGIC}",
                 [f"v({name})" for name in DOUT], f"tran 1n {stop:.6g} 0 20n", prints)
-    values = run_deck(folder / tag, "conversion", text, DOUT)
-    return measure.bits_to_code([measure.logic_level(values[name], vdd) for name in DOUT])
+    values = run_deck(folder / tag, "conversion", text, names)
+    return [measure.bits_to_code([measure.logic_level(values[f"{name}_{k}"], vdd) for name in DOUT])
+            for k in range(len(levels))]
 
 
-def top_samples(corner, folder, tag, sequence, vin, trim, reads):
+def top_samples(corner, folder, tag, sequence, vin, trim, reads, options=None):
     """Run the front end with the stand-in sequence and read top at the given times."""
     prints = []
     for name, time in reads.items():
         prints += measure_at(name, "xdut.top", time)
-    text = deck("leaps front-end top plate", corner,
-                pin_drivers(corner.vdd, trim, vin_source=f"vin vin_src 0 {vin:.9g}"),
+    body = pin_drivers(corner.vdd, trim, vin_source=f"vin vin_src 0 {vin:.9g}")
+    if options:
+        body += f"\n.option {options}"
+    text = deck("leaps front-end top plate", corner, body,
                 sequence.stand_in(), ["v(xdut.top)"],
                 f"tran 1n {sequence.stop:.6g} 0 20n", prints)
     return run_deck(folder / tag, tag, text, list(reads))

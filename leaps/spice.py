@@ -22,7 +22,6 @@ def kit_cells():
 
 VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURES = ("error", "failed", "timestep too small", "singular matrix", "aborted")
-RUN_LIMIT_SECONDS = 1800
 
 
 class SimulationError(RuntimeError):
@@ -65,41 +64,51 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def _environment():
+    environment = dict(os.environ)
+    environment.setdefault("PDK", "ihp-sg13g2")
+    return environment
+
+
 FINE_STEP = "1n"
-STALLS = ("timestep too small", "operating point", "gmin stepping failed")
+STALLS = ("timestep too small", "operating point could not", "gmin stepping failed",
+          "transient op failed")
+
+
+def stalled(log):
+    """True if ngspice stopped on a time step or operating point anywhere in its log."""
+    text = log.lower()
+    return any(stall in text for stall in STALLS)
 
 
 def _finer(text):
     return re.sub(r"(?m)^(tran \S+ \S+ 0) \S+$", rf"\1 {FINE_STEP}", text)
 
 
-def _trapezoidal(text):
-    return re.sub(r"(?m)^\.option method=gear", ".option method=trap", _finer(text))
-
-
 def _from_zero(text):
     return re.sub(r"(?m)^(tran \S+ \S+ 0 \S+)$", r"\1 uic", _finer(text))
 
 
-# each retry is logged; none changes the circuit or a measure
+# each retry is logged; none changes the circuit or a measure. signoff's
+# header sets method=gear for every run, so integration is not varied
 RETRIES = (("fine", _finer, "with a 1 ns step limit"),
-           ("trap", _trapezoidal, "with trapezoidal integration"),
            ("uic", _from_zero, "from zero initial conditions, without an operating point"))
+
+
+class Stall(SimulationError):
+    """ngspice stopped on a time step or an operating point."""
 
 
 def run_deck(folder, name, text, expect):
     """Run one deck in folder and return the values it printed for the names in expect.
 
-    A run that stalls (time step too small, or no operating point) is run again
-    with a 1 ns step limit, then with trapezoidal integration, then from zero
-    initial conditions, and each stall is written to retries.log in the folder.
-    Only a run that completes gives values.
+    A run that stalls is run again with a 1 ns step limit, then from zero
+    initial conditions, and each stall is written to retries.log in the
+    folder. Only a run that completes gives values.
     """
     try:
         return _run_once(folder, name, text, expect)
-    except SimulationError as error:
-        if not any(stall in str(error).lower() for stall in STALLS):
-            raise
+    except Stall as error:
         last = error
     for suffix, change, how in RETRIES:
         changed = change(text)
@@ -109,30 +118,56 @@ def run_deck(folder, name, text, expect):
             log.write(f"{name}: {last}\n{name}: run again {how}\n")
         try:
             return _run_once(folder, f"{name}_{suffix}", changed, expect)
-        except SimulationError as error:
-            if not any(stall in str(error).lower() for stall in STALLS):
-                raise
+        except Stall as error:
             last = error
     raise last
 
 
-def _run_once(folder, name, text, expect):
+def _execute(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    environment = dict(os.environ)
-    environment.setdefault("PDK", "ihp-sg13g2")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT_SECONDS)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=_environment(),
+                                capture_output=True, text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck} ran past {RUN_LIMIT_SECONDS} s") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    return parse_values(log, expect, f"{deck}", result.returncode)
+    return log, result.returncode, deck
+
+
+def _run_once(folder, name, text, expect):
+    log, returncode, deck = _execute(folder, name, text)
+    try:
+        return parse_values(log, expect, f"{deck}", returncode)
+    except SimulationError as error:
+        if stalled(log):
+            raise Stall(str(error)) from error
+        raise
+
+
+def run_log(folder, name, text):
+    """Run one deck that must not fail, and return its log."""
+    log, returncode, deck = _execute(folder, name, text)
+    parse_values(log, [], f"{deck}", returncode)
+    return log
+
+
+NODE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def nodesets(log):
+    """.nodeset lines for every circuit node that an ngspice 'print all' listed."""
+    pairs = []
+    for line in log.splitlines():
+        match = NODE_LINE.match(line.lower())
+        if match and "branch" not in match.group(1):
+            pairs.append(f"v({match.group(1)})={float(match.group(2)):.6g}")
+    if not pairs:
+        raise SimulationError("the operating point listed no node voltages")
+    return "\n".join(".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
 
 
 def parse_values(log, expect, source="ngspice", returncode=0):

@@ -143,13 +143,14 @@ def test_run_deck_retries_a_stall(monkeypatch, tmp_path):
     def fake(folder, name, text, expect):
         texts.append(text)
         if len(texts) < 3:
-            raise SimulationError("deck: Timestep too small; time = 1e-6")
+            raise spice.Stall("deck: Timestep too small; time = 1e-6")
         return {"dec": 1.0}
 
     monkeypatch.setattr(spice, "_run_once", fake)
-    deck = ".option method=gear reltol=1e-4\ntran 1n 3e-06 0 20n\n"
+    deck = "tran 1n 3e-06 0 20n\n"
     assert spice.run_deck(tmp_path, "d", deck, ["dec"]) == {"dec": 1.0}
-    assert "0 1n\n" in texts[1] and "method=trap" in texts[2]
+    assert "0 1n\n" in texts[1] and texts[2].endswith("0 1n uic\n")
+    assert "run again with a 1 ns step limit" in (tmp_path / "retries.log").read_text()
 
 
 def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
@@ -164,3 +165,30 @@ def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
     with pytest.raises(SimulationError, match="no value printed"):
         spice.run_deck(tmp_path, "d", "tran 1n 3e-06 0 20n\n", ["dec"])
     assert calls == ["d"]
+
+
+def test_stall_found_after_many_failed_measures():
+    from leaps import spice
+    # ngspice prints the failed measures on stdout and the stall on stderr,
+    # which comes last in the log
+    stdout = "\n".join(f"meas tran m{k} find v(a) at=1e-6 failed!" for k in range(12))
+    stderr = "doAnalyses: TRAN:  Timestep too small; trouble with node vin"
+    assert spice.stalled(stdout + "\n" + stderr)
+    assert spice.stalled(stderr + "\n" + stdout)
+    assert not spice.stalled(stdout)
+    assert spice.stalled("Error: Transient op failed, timestep too small")
+    assert spice.stalled("Warning: Dynamic gmin stepping failed")
+
+
+def test_run_once_marks_a_stall_behind_failed_measures(monkeypatch, tmp_path):
+    from leaps import spice
+
+    class Result:
+        returncode = 0
+        stdout = "\n".join(f"meas tran m{k} find v(a) at=1e-6 failed!" for k in range(8))
+        stderr = "doAnalyses: TRAN:  Timestep too small; trouble with node vin\n"
+
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(spice.Stall):
+        spice._run_once(tmp_path, "d", "tran 1n 3e-06 0 20n\n", ["m0"])

@@ -1,0 +1,135 @@
+import re
+import sys
+from collections import Counter, defaultdict
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import draw_layout  # noqa: E402
+
+MOS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_nmos")
+
+
+def draw(folder):
+    draw_layout.main(["refsw", "--output", str(folder)])
+    layout = db.Layout()
+    layout.read(str(folder / "refsw.gds"))
+    return layout
+
+
+def region(layout, layer, purpose=0):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, purpose))).merged()
+
+
+def gates(layout):
+    """Gate width in um for each (model, length), and for each n-well the gates
+    inside it, the n-well of the widest finger (M1) first."""
+    wells = list(region(layout, draw_layout.NWELL).each())
+    thick = region(layout, draw_layout.THICK_OXIDE)
+    widths, in_well, widest = defaultdict(float), defaultdict(float), (0, None)
+    channels = region(layout, draw_layout.GATPOLY) & region(layout, draw_layout.ACTIV)
+    for channel in channels.each():
+        box = channel.bbox()
+        kind = "pmos" if any(well.inside(box.center()) for well in wells) else "nmos"
+        voltage = "hv" if thick.interacting(db.Region(box)).count() else "lv"
+        length, width = box.width() * layout.dbu, box.height() * layout.dbu
+        widths[f"sg13_{voltage}_{kind}", round(length, 3)] += width
+        for index, well in enumerate(wells):
+            if well.inside(box.center()):
+                in_well[index] += width
+                widest = max(widest, (width, index), key=lambda pair: pair[0])
+    first = widest[1]
+    return widths, [in_well[first]] + [width for index, width in in_well.items() if index != first]
+
+
+def schematic_widths(devices, keep=lambda nodes: True):
+    widths = defaultdict(float)
+    for _, nodes, model, sizes in devices:
+        if model in MOS and keep(nodes):
+            widths[model, round(sizes["l"], 3)] += sizes["w"]
+    return widths
+
+
+@pytest.fixture(scope="module")
+def refsw(tmp_path_factory):
+    return draw(tmp_path_factory.mktemp("refsw"))
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return draw_layout.read_devices(draw_layout.SCHEMATIC, "refsw")[1]
+
+
+def test_every_transistor_is_drawn_at_its_size(refsw, devices):
+    drawn, _ = gates(refsw)
+    expected = schematic_widths(devices)
+    assert drawn.keys() == expected.keys()
+    for key, width in expected.items():
+        assert drawn[key] == pytest.approx(width, abs=0.01), key
+
+
+def test_every_mim_is_drawn_at_its_size(refsw, devices):
+    drawn = Counter()
+    for mim in region(refsw, draw_layout.MIM).each():
+        box = mim.bbox()
+        drawn[round(box.width() * refsw.dbu, 3), round(box.height() * refsw.dbu, 3)] += 1
+    expected = Counter((sizes["w"], sizes["l"]) for _, _, model, sizes in devices if model == "cap_cmim")
+    assert drawn == expected
+
+
+def test_release_resistor_keeps_its_length(refsw, devices):
+    (sizes,) = [sizes for _, _, model, sizes in devices if model == "rhigh"]
+    bodies = list(region(refsw, draw_layout.POLY_RESISTOR).each())
+    length = sum(max(body.bbox().width(), body.bbox().height()) * refsw.dbu for body in bodies)
+    assert length == pytest.approx(sizes["l"], rel=0.01)
+    assert {round(min(body.bbox().width(), body.bbox().height()) * refsw.dbu, 3) for body in bodies} == {sizes["w"]}
+
+
+def test_boosted_well_holds_only_pmos_on_the_well(refsw, devices):
+    _, in_well = gates(refsw)
+    well = [nodes[3] for _, nodes, model, _ in devices if nodes[0] == "top"][0]
+    on_well = sum(schematic_widths(devices, lambda nodes: nodes[3] == well).values())
+    on_vdd = sum(schematic_widths(devices, lambda nodes: nodes[3] == "vdd").values())
+    assert in_well == pytest.approx([on_well, on_vdd], abs=0.01)
+
+
+def test_ports_are_labelled_on_metal(refsw):
+    labels = {}
+    for index in refsw.layer_indexes():
+        info = refsw.get_info(index)
+        if info.datatype == draw_layout.LABEL:
+            for text in db.Texts(refsw.top_cell().shapes(index)).each():
+                labels[text.string] = info.layer
+    assert labels.keys() == {"top", "sample", "vdd", "vss"}
+    assert labels["top"] == draw_layout.TOPMETAL2
+
+
+def test_size_change_redraws(tmp_path, monkeypatch, devices):
+    changed = tmp_path / "refsw.spice"
+    text = draw_layout.SCHEMATIC.read_text()
+    changed.write_text(re.sub(r"(xm1 .* w=)44u", r"\g<1>48u", text))
+    monkeypatch.setattr(draw_layout, "SCHEMATIC", changed)
+    drawn, _ = gates(draw(tmp_path))
+    expected = schematic_widths(draw_layout.read_devices(changed, "refsw")[1])
+    assert expected != schematic_widths(devices)
+    assert drawn[("sg13_hv_pmos", 0.5)] == pytest.approx(expected["sg13_hv_pmos", 0.5], abs=0.01)
+
+
+def test_missing_schematic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(draw_layout, "SCHEMATIC", tmp_path / "none.spice")
+    with pytest.raises(FileNotFoundError):
+        draw_layout.main(["refsw", "--output", str(tmp_path)])
+    assert not (tmp_path / "refsw.gds").exists()
+
+
+def test_ideal_element_fails(tmp_path, monkeypatch):
+    changed = tmp_path / "refsw.spice"
+    text = draw_layout.SCHEMATIC.read_text()
+    changed.write_text(text.replace(".ends refsw", "xcwwell well vss cparasitic c=45f\n.ends refsw"))
+    monkeypatch.setattr(draw_layout, "SCHEMATIC", changed)
+    with pytest.raises(ValueError, match="cparasitic"):
+        draw_layout.main(["refsw", "--output", str(tmp_path)])

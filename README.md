@@ -70,17 +70,17 @@ Every counter state outside 0 to 11 returns to idle. PD high turns the VDDL head
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written SPICE file a block (cdac.spice is written by scripts/gen_cdac.py), the top level leaps_adc.spice, and the d_cosim stand-in of the logic |
+| ip/ | one hand-written SPICE file a block (cdac.spice is written by ip/gen_cdac.py), the top level leaps_adc.spice, and the d_cosim stand-in of the logic |
 | rtl/ | sar_ctrl.sv and the Makefile that maps it onto sg13g2 cells with Yosys and compiles it for d_cosim |
 | benches/ | the benches of the rows: plain decks and the command benches of signoff |
 | leaps/ | the measurement code the benches share |
-| signoff/ | leaps.limits.toml (locked copy), leaps.toml, pending |
-| doc/ | the design review record and one note a design failure |
-| tests/ | tests of the measurement code, the cell mapping and the stress bench |
+| signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml (the drawn array alone), pending |
+| doc/ | the design review record, one note a design failure, and cdac_layout.png (rendered by `scripts/draw_layout.py --png doc`) |
+| tests/ | tests of the measurement code, the cell mapping, the stress bench and the layout script |
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with pytest and numpy, and `signoff`, the sign-off command of this workplace. Only `signoff`'s verdict SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with pytest, numpy and the klayout module, and `signoff`, the sign-off command of this workplace. Only `signoff`'s verdict SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
