@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/leaps.toml
 
-.PHONY: all rtl cdac-check layout test convert signoff crossings clean
+.PHONY: all rtl cdac-check layout test convert signoff crossings noise clean
 
 all: rtl cdac-check layout
 
@@ -30,6 +30,13 @@ signoff: all
 rules:
 	@test -n "$(wildcard build/layout/*.gds)" || { echo "rules: no layout in build/layout" >&2; exit 1; }
 	$(PYTHON) scripts/check_rules.py $(wildcard build/layout/*.gds)
+
+# the crossing corners, run once outside ci; the results are committed
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
+noise:
+	$(PYTHON) scripts/comparator_noise.py
 
 clean:
 	rm -rf build

@@ -31,12 +31,12 @@ xtrim0 trim0 0 vbench 0 sg13g2_buf_1
 xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc
 
-.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-tran 1n 12.07u 0 2n
+* a 1 ns step limit: with 2 ns, Newton failed once as the comparator regenerated
+tran 1n 12.07u 0 1n
 
 * measures
 * the window is rise 0 to rise 12 less 10 ns (launch at 400 ns plus two periods)

@@ -96,6 +96,87 @@ Findings
      - The crossing targets include ff at 85 C and 1.1 V, ss with bcs passives and ff with wcs passives, for each block's shortest bench.
      - crossings: not yet.
 
+Review of the landed circuit
+----------------------------
+
+A second review read the landed netlists and benches, ran probe decks cut from the benches at ss_cold and ff_hot, and ran whole conversions outside the benches' levels. Its cases L1 to L7 are below. The cover named for each is a bench that runs in ``.ci/run`` unless it says otherwise, and doc/failures holds a note on each cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Cover
+   * - L1
+     - high
+     - VIN sampled at 0 and stepped to VDD 20 ns after rise 2 at ss_cold, 1.1 V. The TGs still conducted (they turned off 230 to 320 ns after SAMPLE) while M1 was off and its well not yet boosted, so TOP reached 1.618 V against a well at 1.084 V and the code came out near 148.
+     - The TGs turn off 11 to 17 ns after SAMPLE (an rhigh and MOS-capacitor delay in bpswitch), after M1, whose gate shifter now turns it off in 6 to 14 ns. The drivers and the trim plates still wait about 250 ns for the boosted well. The input hold after rise 2 is 20 ns.
+     - stress: VIN steps full scale 20 ns after rise 2, up in the first conversion and down in the second, at every corner; convert keeps its late step in cycle 2.
+   * - L2
+     - medium
+     - The leak bench's droop of 0.14 to 0.24 mV over nine cycles was reltol times TOP, larger at ss_cold than at ff_hot.
+     - The leak run sets reltol to 1e-6 and vntol to 1 nV for itself, which resolves TOP to about 2 uV (0.0005 LSB). An rshunt set for every run once drooped TOP by 0.39 LSB through the internal node of every unit capacitor, and was dropped (doc/failures/shunt-on-top.rst).
+     - leak (top_plate_leakage) at ff_hot, both supply ends, on the extracted cdac and refsw. The cb_tenth fault does not move it past 0.25 LSB (0.023 LSB, the well still boosts above TOP), so that fault stands in signoff/pending as a listed miss.
+   * - L3
+     - high
+     - powerdown at ss_cold stopped with 'timestep too small' at the first PD release, so wake_up had no value there.
+     - A deck of pwrsw and the kit-cell logic alone stopped at the same instant and showed rst_n lifted to 0.27 V while VDDL rose, because the reset hold's inverters on VDDL lag their own supply. A second clamp, driven from VDD, now holds rst_n low until the hold node is up (doc/failures/reset-glitch.rst). The whole macro then still stopped at the first clock edges of the wake conversion at every corner with a 10 ns step limit, for a reason not found (doc/failures/wake-stalls.rst), so the bench runs with a 1 ns limit and the retries that remain are listed in the README.
+     - powerdown (wake_up, sleep_current) at every corner.
+   * - L4
+     - medium
+     - The trapezoidal retry edited the deck's own .option line, while signoff's header also sets method=gear.
+     - A later .option line does override the header (checked with ngspice's option listing), so that retry did change the method, but every figure is signed on gear, so it was dropped along with the deck's .option line. The retries left are a 1 ns step limit and then zero initial conditions. Each is logged in retries.log of its run folder.
+     - the retry logs of ``.ci/run``, listed in the README's results.
+   * - L5
+     - high
+     - A clean-clone ``.ci/run`` with two other simulations beside it took 68 minutes and 482 CPU-minutes and failed: powerdown ran past the bench code's 1800 s limit and offset at ss_cold needed up to 108 stall retries a sample.
+     - The operating points at ss_cold were lost on small pivots of nodes that only off devices reach. pivtol 1e-20 is set for every run (without it 4 of 20 ss_cold samples lose their operating point), and the decision runs start from shared nodesets. No rshunt is set. The wall-clock limit in the bench code is gone. A decision now runs from the settled track phase to the latched decision (1.38 us instead of 2.7 us), the flip level is found from the integration lead and the decisions (about 5 decisions instead of 10), and the trim search walks from a predicted code, so a sample takes about 9 decisions instead of 35.
+     - CPU table below and /usr/bin/time of ``.ci/run``.
+   * - L6
+     - high
+     - Conversions with an input at a rail at ss_cold, and four back-to-back conversions at tt with VIN changing between them, stalled, and the retry never saw it because the stall came on stderr after the failed measures.
+     - The stall is found anywhere in the log (leaps/spice.py, with a test). convert now runs its eight levels as four pairs of back-to-back conversions, each with a change of most of full scale between them and a late full-scale step in cycle 2 of each. Levels 0 and 7 sit 3% from the rails.
+     - convert at every corner; tests/test_measure.py.
+   * - L7
+     - medium
+     - Stress at ss_cold, 1.3 V: the b8 driver's predriver pMOS saw 1.567 V from drain to source and 0.267 V of junction forward bias, as its stack node was kicked above VDD.
+     - The predriver stack has enb on the supply side, so its node sits near ground while the driver is disabled. The TGs turn on over some 10 ns, so M1 holds TOP after a full-scale input change, and refsw lets its well down more slowly, so gate_b follows it. Two pull-downs in refsw grew from 0.3 to 1 um after bottom_high and precharge_b were seen 0.23 to 0.29 V under ground. The least margin is now 0.06 to 0.08 V, a junction forward bias in refsw, short of the 0.1 V aimed at.
+     - stress at every corner, aimed at 0.1 V of margin.
+
+Comparator noise
+----------------
+
+The input-referred noise of the comparator is an estimate made by ``make noise`` (scripts/comparator_noise.py) from ngspice .noise of the tail and input pair alone, at the schematic sizes of ip/comparator.spice, and from a transient of the same devices for the integration time to a 0.35 V fall of the integration nodes. White noise through that window gives the sigma below, against a budget of 0.1 LSB. Flicker noise acts as a slow offset and is left out. The kT/C noise of a nominal 1.8 pF array is added in the last column as a root-sum-square.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Density at 50 MHz
+     - Integration time
+     - Sigma
+     - With kT/C
+   * - tt
+     - 22.8 nV/rtHz
+     - 7.4 ns
+     - 188 uV, 0.040 LSB
+     - 0.041 LSB
+   * - ss_cold
+     - 24.2 nV/rtHz
+     - 11.8 ns
+     - 157 uV, 0.037 LSB
+     - 0.038 LSB
+   * - ff_hot
+     - 23.2 nV/rtHz
+     - 5.3 ns
+     - 224 uV, 0.044 LSB
+     - 0.045 LSB
+
+The integration deck leaves out the latch and reset devices on the integration nodes, so its time is somewhat short and the sigma somewhat high.
+
 CPU table
 ---------
 

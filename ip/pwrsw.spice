@@ -25,6 +25,11 @@ xh2p rst_n holdb vddl vddl sg13_lv_pmos w=1u l=0.2u ng=1
 
 * clamps: every control and output held low while pd is high
 xclrst rst_n pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+* and rst_n until hold is up: holdb lags vddl as it rises, so xh2p alone
+* would lift rst_n to 0.27 v at ss, -20 c. holdv is on vdd, which is up
+xhvn holdv hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xhvp holdv hold vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
+xclhold rst_n holdv vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xcltrack track pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xclsample sample pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xclckc ckc pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1

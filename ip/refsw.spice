@@ -63,13 +63,15 @@ xbp bottom bottom_b vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
 * precharge waits until the bottom plate is nearly at ground, because the well would otherwise land below VDD
 xln bottom_low bottom vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 xlp bottom_low bottom vdd vdd sg13_hv_pmos w=0.15u l=1u ng=1
-xkn bottom_high bottom_low vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+* 1 um pull-downs on bottom_high and precharge_b: at 0.3 um the stress bench
+* saw both nodes 0.23 to 0.29 v under ground at the well's edges
+xkn bottom_high bottom_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xkp bottom_high bottom_low vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xran precharge hold vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xrbn precharge bottom_high vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xrap precharge_m hold vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xrbp precharge bottom_high precharge_m vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
-xpn precharge_b precharge vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xpn precharge_b precharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpp precharge_b precharge vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 
 .ends refsw

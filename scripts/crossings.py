@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/leaps.toml"
+# the rows with mismatch samples (the offset rows) run one draw, sample 1
+SAMPLES = 1
 CORNERS = ["ss_hot_low", "ff_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs"]
 
 # block, its shortest bench
@@ -17,7 +19,8 @@ BENCHES = [("cdac", "cdac"), ("refsw", "leak"), ("bpswitch and trim groups", "tr
 
 
 def run(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(SAMPLES),
+               "--out", str(ROOT / "build" / "crossings" / f"{bench}_{corner}")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
     rows = [line for line in lines if line.startswith("row ")]
@@ -46,7 +49,7 @@ def main():
              "",
              f"Made by ``make crossings`` (scripts/crossings.py, {CONFIG}) on revision {revision}. "
              "Each block's shortest bench runs on the schematic with the drawn cells extracted, "
-             "at nominal mismatch, once at each corner. Missed rows stand as they were printed.",
+             "once at each corner, the offset rows on mismatch sample 1. Missed rows stand as they were printed.",
              ""]
     for bench, corner, figures, rows in results:
         lines.append(f"{blocks.get(bench, bench)}, ``{bench}`` at ``{corner}``")

@@ -5,7 +5,9 @@ import argparse
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 from pathlib import Path
 
@@ -346,7 +348,16 @@ class Kit:
         for path in (folder / "pycell4klayout-api" / "source" / "python", folder):
             if str(path) not in sys.path:
                 sys.path.insert(0, str(path))
-        import sg13g2_pycell_lib  # noqa: F401
+        # the kit's library writes its preprocessed modules under one fixed
+        # name in the temporary folder and removes them after import, so two
+        # builds at once remove each other's files: give each its own folder
+        previous = tempfile.tempdir
+        tempfile.tempdir = tempfile.mkdtemp(prefix="leaps-pycells-")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = previous
         self.layout, self.variants = layout, {}
 
     def place(self, cell, name, trans=db.DTrans(), **parameters):

@@ -16,25 +16,19 @@ LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-
 
 ## Results
 
-Every figure comes from the schematic (transistor level with estimated wire loads) in ngspice 45 with the kit's models, from the run named below the table. No block is drawn yet, so there is no figure from an extracted layout, and there is no model yet.
+Every figure comes from ngspice 45 with the kit's models, on the whole macro with cdac and refsw extracted from their drawn layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The figures are from the `.ci/run` named below the table. There is no model yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Conversion error after trim, eight levels (error_lsb) | 1 LSB | 0.057 | 0.320 | 0.057 | schematic |
-| Trim code found in place (trim_code) | reported | 10 | 11 | 9 | schematic |
-| Energy per conversion (energy_pj) | 50 pJ | 22.9 | | | schematic |
-| Top-plate leakage error, TOP at 1.5 VDD for 9 cycles (leak.error_lsb) | 0.25 LSB | | | 0.030 (1.1 V), 0.030 (1.3 V) | schematic |
-| Least margin to a voltage rating at 1.3 V (margin_v) | 0 V or more | 0.045 | 0.033 | 0.066 | schematic |
-| Largest trim step referred to the input (step_max_mv) | 3 mV | 2.34 | 2.16 | 2.55 | schematic |
-| Array weight error, project row (weight_error_lsb) | 0.25 LSB | 0.000 | 0.000 | 0.000 | schematic |
-| Sleep current (idd_na) | 300 nA at ff_hot | 2.1 (reported) | | 62.4 | schematic |
-| Wake-up conversion error (wake_error_lsb) | 1 LSB | 0 | no value (stall) | 0 | schematic |
-| Offset after trim, 20 samples (residual_lsb, worst) | 0.5 LSB | | 0.234 | 0.234 | schematic |
-| Offset before trim, 20 samples (untrimmed_mv, sigma) | reported | | 4.18 | 5.17 | schematic |
-| Model against transistors (model_error_lsb) | 1 LSB | no model yet | | | |
-| SNDR on the model (stretch) | 47 dB | no model yet | | | |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+@ROWS@
 
-The figures come from `.ci/run` on a clean clone of revision 7cd5039 (`signoff run signoff/leaps.toml`, 47 minutes on 8 cores). The wake-up row has no value at ss_cold because ngspice stalls there, and it stands in signoff/pending. A blank cell is a corner at which the row is not judged.
+The drawn cells' own rows, from their configurations of kind analog (extracted) and from `signoff sim --schematic` on the same revision:
+
+| Row | Limit | Corner | Schematic | Extracted |
+|---|---|---|---|---|
+@CELLROWS@
+
+@RUN@ A blank cell is a corner at which the row is not judged.
 
 ## Pins
 
@@ -42,7 +36,7 @@ The figures come from `.ci/run` on a clean clone of revision 7cd5039 (`signoff r
 |---|---|---|
 | VDD | supply | 1.1 to 1.3 V, also the conversion reference |
 | VSS | ground | |
-| VIN | analog in | 0 to VDD, tracked in cycles 0 and 1, sampled at rise 2, held until rise 2 + 400 ns |
+| VIN | analog in | 0 to VDD, tracked in cycles 0 and 1, sampled at rise 2, held until rise 2 + 20 ns |
 | CLK | in | 1.2 MHz, 40 to 60% duty cycle |
 | START | in | level; a conversion begins at the first rising CLK edge with START and READY high and no conversion running |
 | PD | in | power-down and reset, active high, at least 1 us wide, high while VDD ramps up |
@@ -58,7 +52,7 @@ One conversion takes twelve rising CLK edges, and START held high gives back-to-
 | Cycle | Edge | Action |
 |---|---|---|
 | 0, 1 | rise 0 | TRACK: the TGs connect VIN to the nine bottom-plate groups, trim plates at code 16, refsw holds TOP at VDD |
-| 2 | rise 2 | SAMPLE: refsw turns off and its pump lifts the gate and well; the logic loads 1000_0000. About 250 ns later (240 to 270 ns over corners) bpswitch opens the TGs and turns the drivers on, with the trim plates at TRIM[4:0] |
+| 2 | rise 2 | SAMPLE: refsw turns M1 off within 6 to 14 ns and its pump lifts the gate and well; bpswitch opens the TGs 11 to 17 ns after SAMPLE, so the bottom plates float with the sample; the logic loads 1000_0000. About 250 ns after SAMPLE (240 to 270 ns over corners) the drivers turn on, with the trim plates at TRIM[4:0] |
 | 3 | rise 3 | TRACK falls |
 | 3 to 10 | fall | the comparator evaluates (CKC high in the low half of CLK) and an SR latch holds DEC |
 | 4 to 11 | rise | the SAR register takes DEC and sets the next trial bit |
