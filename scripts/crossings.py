@@ -34,7 +34,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", type=Path, default=ROOT / "crossings" / "results.md")
     parser.add_argument("--benches", nargs="*", default=[bench for _, bench in BENCHES])
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=6)
     args = parser.parse_args()
 
     revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
