@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/leaps.toml"
-# the rows with mismatch samples (the offset rows) run one draw, sample 1
-SAMPLES = 1
+# the offset rows take mismatch samples, at least two a run; the rest take none
+SAMPLES = {"offset": 2}
 CORNERS = ["ss_hot_low", "ff_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs"]
 
 # block, its shortest bench
@@ -19,7 +19,7 @@ BENCHES = [("cdac", "cdac"), ("refsw", "leak"), ("bpswitch and trim groups", "tr
 
 
 def run(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(SAMPLES),
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(SAMPLES.get(bench, 0)),
                "--out", str(ROOT / "build" / "crossings" / f"{bench}_{corner}")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
@@ -49,7 +49,7 @@ def main():
              "",
              f"Made by ``make crossings`` (scripts/crossings.py, {CONFIG}) on revision {revision}. "
              "Each block's shortest bench runs on the schematic with the drawn cells extracted, "
-             "once at each corner, the offset rows on mismatch sample 1. Missed rows stand as they were printed.",
+             "once at each corner, the offset rows on mismatch samples 1 and 2. Missed rows stand as they were printed.",
              ""]
     for bench, corner, figures, rows in results:
         lines.append(f"{blocks.get(bench, bench)}, ``{bench}`` at ``{corner}``")
