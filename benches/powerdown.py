@@ -54,10 +54,8 @@ def main():
     body = body.replace(f"vdd vdd 0 {vdd}", f"vdd vdd 0 {pwl([(0, 0), (RAMP_END, vdd), (stop, vdd)])}")
 
     nodes = ["i(vdd)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
-    # a 1 ns step limit: with 10 ns, Newton failed at the first clock edges of
-    # the wake conversion at every corner
     text = deck("leaps power-down and wake-up", corner, body, f".include {CELL_LOGIC}", nodes,
-                f"tran 1n {stop:.6g} 0 1n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'])
+                f"tran 1n {stop:.6g} 0 10n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'])
     run_deck(folder, "powerdown", text, ["written"])
     times, (current, track, *bits) = read_wrdata(folder / "waves.txt", len(nodes))
 

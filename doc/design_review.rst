@@ -123,7 +123,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L3
      - high
      - powerdown at ss_cold stopped with 'timestep too small' at the first PD release, so wake_up had no value there.
-     - A deck of pwrsw and the kit-cell logic alone stopped at the same instant and showed rst_n lifted to 0.27 V while VDDL rose, because the reset hold's inverters on VDDL lag their own supply. A second clamp, driven from VDD, now holds rst_n low until the hold node is up (doc/failures/reset-glitch.rst). The whole macro then still stopped at the first clock edges of the wake conversion at every corner with a 10 ns step limit, for a reason not found (doc/failures/wake-stalls.rst), so the bench runs with a 1 ns limit and the retries that remain are listed in the README.
+     - A deck of pwrsw and the kit-cell logic alone stopped at the same instant and showed rst_n lifted to 0.27 V while VDDL rose, because the reset hold's inverters on VDDL lag their own supply. A second clamp, driven from VDD, now holds rst_n low until the hold node is up (doc/failures/reset-glitch.rst). The whole macro then still stopped at the first clock edges of the wake conversion at every corner with a 10 ns step limit, for a reason not found (doc/failures/wake-stalls.rst). Its retries (1 ns, then zero initial conditions) carried the three corners through and are listed in the README, and the crossing at ff_wcs has no value.
      - powerdown (wake_up, sleep_current) at every corner.
    * - L4
      - medium

@@ -59,7 +59,8 @@ def main():
         lines.append("")
     args.output.write_text("\n".join(lines))
     print(args.output)
-    missed = [row for *_, rows in results for row in rows if "missed" in row or row.startswith("no row")]
+    missed = [row for *_, rows in results for row in rows
+              if "missed" in row or "not measured" in row or row.startswith("no row")]
     print(f"{len(results)} runs, {len(missed)} rows missed or not printed")
     return 0
 

@@ -68,9 +68,11 @@ Every counter state outside 0 to 11 returns to idle. PD high turns the VDDL head
 | rtl/ | sar_ctrl.sv and the Makefile that maps it onto sg13g2 cells with Yosys and compiles it for d_cosim |
 | benches/ | the benches of the rows: plain decks and the command benches of signoff |
 | leaps/ | the measurement code the benches share |
-| signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml (the drawn array alone), pending |
-| doc/ | the design review record, one note a design failure, and cdac_layout.png (rendered by `scripts/draw_layout.py --png doc`) |
-| tests/ | tests of the measurement code, the cell mapping, the stress bench and the layout script |
+| signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml and refsw.toml (the drawn cells alone), pending |
+| doc/ | the design review record, one note a design failure, and cdac_layout.png and refsw_layout.png (rendered by `scripts/draw_layout.py --png doc`) |
+| scripts/ | the layout script of cdac and refsw, the rule script, the cell mapping, the crossing runs and the comparator noise estimate |
+| crossings/ | the crossing corners and their committed results (`make crossings`) |
+| tests/ | tests of the measurement code, the search, the cell mapping, the stress bench, the layout and rule scripts, and the planted faults (tests/faults) |
 
 ## Set-up and use
 
@@ -87,4 +89,4 @@ make test       # builds the logic and the array netlist, runs the tests
 
 ## Open items
 
-Everything not built yet and every row not met stands in signoff/pending: the drawn and extracted cdac and refsw with their configurations of kind analog, the real-number model and its agreement row, the SNDR stretch row, the logic bench, reset test and OpenROAD flow, the four planted faults, and the crossings run outside CI.
+Everything not built yet and every figure not met stands in signoff/pending, which `.ci/run` prints: the real-number model and its agreement row, the SNDR stretch row, the logic bench, reset test and OpenROAD flow, the fault_sar_reset fault, the datasheet, the cb_tenth fault (a listed miss) and the stress margin short of 0.1 V.
