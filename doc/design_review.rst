@@ -123,7 +123,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L3
      - high
      - powerdown at ss_cold stopped with 'timestep too small' at the first PD release, so wake_up had no value there.
-     - A deck of pwrsw and the kit-cell logic alone stopped at the same instant and showed rst_n lifted to 0.27 V while VDDL rose, because the reset hold's inverters on VDDL lag their own supply. A second clamp, driven from VDD, now holds rst_n low until the hold node is up (doc/failures/reset-glitch.rst). The whole macro then still stopped at the first clock edges of the wake conversion at every corner with a 10 ns step limit, for a reason not found (doc/failures/wake-stalls.rst). Its retries (1 ns, then zero initial conditions) carried the three corners through and are listed in the README, and the crossing at ff_wcs has no value.
+     - A deck of pwrsw and the kit-cell logic alone stopped at the same instant and showed rst_n lifted to 0.27 V while VDDL rose, because the reset hold's inverters on VDDL lag their own supply. A second clamp, driven from VDD, now holds rst_n low until the hold node is up (doc/failures/reset-glitch.rst). The whole macro then still stopped at the first clock edges of the wake conversion at every corner with a 10 ns step limit. The logic block alone stops the same way; there every node is NaN from the first failed attempt at the edge, and ngspice starts each shorter retry from that iterate, so the step collapses. No step limit, solver, integration order or pivot setting tried cured it, and the device or factorisation that first gives the NaN was not found (doc/failures/wake-stalls.rst, with each attempt). In the CI run of revision a49d4c0 the 1 ns retry carried tt and ff_hot through, but at ss_cold the 1 ns run and the run from zero initial conditions both stopped at 6.96 us, the first decision of the wake conversion. So wake_up is met at tt and ff_hot only after a retry, has no value at ss_cold (signoff/pending, leaps:spec:wake_up), and the crossing at ff_wcs has no value either. Open.
      - powerdown (wake_up, sleep_current) at every corner.
    * - L4
      - medium
@@ -133,7 +133,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L5
      - high
      - A clean-clone ``.ci/run`` with two other simulations beside it took 68 minutes and 482 CPU-minutes and failed: powerdown ran past the bench code's 1800 s limit and offset at ss_cold needed up to 108 stall retries a sample.
-     - The operating points at ss_cold were lost on small pivots of nodes that only off devices reach. pivtol 1e-20 is set for every run (without it 4 of 20 ss_cold samples lose their operating point), and the decision runs start from shared nodesets. No rshunt is set. The wall-clock limit in the bench code is gone. A decision now runs from the settled track phase to the latched decision (1.38 us instead of 2.7 us), the flip level is found from the integration lead and the decisions (about 5 decisions instead of 10), and the trim search walks from a predicted code, so a sample takes about 9 decisions instead of 35.
+     - The operating points at ss_cold were lost on small pivots of nodes that only off devices reach. pivtol 1e-20 is set for every run (without it 4 of 20 ss_cold samples lose their operating point), and the decision runs start from shared nodesets. No rshunt is set. The wall-clock limit in the bench code is gone. A decision now runs from the settled track phase to the latched decision (1.38 us instead of 2.7 us), the flip level is found from the integration lead and the decisions (about 5 decisions instead of 10), and the trim search walks from a predicted code, so a sample takes about 9 decisions instead of 35. The clean-clone ``.ci/run`` of revision a49d4c0 took 20 minutes and 112 CPU-minutes on 8 cores, and no offset sample needed a retry; only powerdown did (L3).
      - CPU table below and /usr/bin/time of ``.ci/run``.
    * - L6
      - high
@@ -180,26 +180,34 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-One thread per ngspice run, on this machine. Figures are CPU seconds of ngspice as measured in the runs named.
+One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision a49d4c0 (from the folder's command file to its log), which with one thread a run is close to its CPU time; the run counts are those of that CI run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - CPU
-   * - One 10 us conversion, kit-cell logic (logic block alone, tmax 1 ns)
-     - 243 s
-   * - The same with the RTL under d_cosim
-     - 11 s
-   * - One front-end decision (3.5 us, whole macro with a timed sequence)
-     - 5 s
-   * - One whole conversion of the macro with d_cosim logic (12 us)
-     - 38 s
-   * - convert at tt (trim search and eight conversions, ``signoff sim``)
-     - 449 s
-   * - stress at one corner (three conversions and a power-down, d_cosim)
-     - 85 to 98 s
-   * - ``signoff run signoff/leaps.toml``, every bench, corner and sample (.ci/run on a clean clone, 33 minutes on 8 cores)
-     - 13,200 s
+   * - Bench (runs)
+     - Seconds, all runs
+     - Longest run
+   * - offset (40 mismatch samples, ss_cold and ff_hot)
+     - 2,034
+     - 81 s
+   * - powerdown (3 corners; each 10 ns run stopped, then 1 ns at tt and ff_hot, and 1 ns and zero initial conditions at ss_cold)
+     - 3,028
+     - 1,179 s (tt: 1 min to the stop, then 17 min at 1 ns)
+   * - convert (3 corners, trim search and eight conversions)
+     - 672
+     - 244 s
+   * - energy (tt, 1 ns step)
+     - 474
+     - 474 s
+   * - stress (3 corners at 1.3 V)
+     - 404
+     - 194 s
+   * - trim, leak, cdac
+     - 85
+     - 19 s
+   * - whole ``.ci/run`` (tests, layout, rules, three configurations), /usr/bin/time
+     - 6,758 (112.6 CPU-minutes)
+     - 20 min 19 s of wall time
 
-The offset rows dominate the whole run: 40 mismatch samples of about 33 decisions each. A stalled run is repeated with a finer step, then trapezoidal integration, then zero initial conditions, and each repeat adds its own cost.
+The powerdown retry at tt is the longest path of the run; on a machine with 2 cores the same work would take about an hour. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.
