@@ -108,15 +108,17 @@ def read_corners():
     return [table[name] for name in CORNERS], options
 
 
-def models_header(corner, options):
+def deck_head(title, corner, options):
+    """Title, kit models, options and temperature, and the supply, shared by both decks."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    lines = []
+    lines = [f"{title}, {corner['name']}"]
     for library in ("cornerMOShv.lib", "cornerMOSlv.lib"):
         path = models / library
         if not path.is_file():
             raise NoiseError(f"kit model library missing: {path}")
         lines.append(f".lib {path} mos_{corner['process']}")
-    lines += [f".option {options}", f".temp {corner['temp']}"]
+    lines += [f".option {options}", f".temp {corner['temp']}",
+              f"vsupply vdd vss {corner['vdd']}", "vground vss 0 0"]
     return lines
 
 
@@ -124,10 +126,7 @@ def noise_deck(corner, options, devices):
     # the loads are written noisy=0 so that only the pair and tail reach the output sum
     vdd = corner["vdd"]
     return "\n".join([
-        f"comparator input pair noise, {corner['name']}",
-        *models_header(corner, options),
-        f"vsupply vdd vss {vdd}",
-        "vground vss 0 0",
+        *deck_head("comparator input pair noise", corner, options),
         "vclock ckc vdd 0",
         "vinp inp vdd dc 0 ac 1",
         "vinn inn vdd 0",
@@ -150,10 +149,7 @@ def integration_deck(corner, options, devices):
     # the reset devices are left out, and .ic holds the int nodes at vdd through the operating point instead
     vdd = corner["vdd"]
     return "\n".join([
-        f"comparator integration time, {corner['name']}",
-        *models_header(corner, options),
-        f"vsupply vdd vss {vdd}",
-        "vground vss 0 0",
+        *deck_head("comparator integration time", corner, options),
         f"vclock ckc vss pulse(0 {vdd} 1n 100p 100p 500n 1u)",
         "vinp inp vdd 0",
         "vinn inn vdd 0",
