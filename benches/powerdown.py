@@ -8,20 +8,20 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
 from leaps.frontend import DOUT, EDGE, PERIOD, FrontEnd, deck, pin_drivers, pwl
-from leaps.spice import CELL_LOGIC, Corner, SimulationError, bench_main, read_wrdata, run_deck, work_folder
+from leaps.spice import COSIM_LOGIC, Corner, bench_main, read_wrdata, run_deck, work_folder
 
 RAMP_END = 1e-6
 FIRST_RELEASE = 2e-6
 WAKE_START = 2e-6
 START_LEAD = 20e-9
 SLEEP_WINDOW = 2e-6
+RISE_MARGIN = 5e-9
+RESET_LOW = 0.2
 
 
 def main():
     corner = Corner.from_environment()
     vdd = corner.vdd
-    if not CELL_LOGIC.is_file():
-        raise SimulationError(f"{CELL_LOGIC} is not built (make -C rtl netlist)")
     folder = work_folder()
 
     # the wake conversions run trimmed, as every conversion is
@@ -53,18 +53,34 @@ def main():
                        vin_source=f"vin vin_src 0 {vin:.9g}")
     body = body.replace(f"vdd vdd 0 {vdd}", f"vdd vdd 0 {pwl([(0, 0), (RAMP_END, vdd), (stop, vdd)])}")
 
-    nodes = ["i(vdd)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
-    text = deck("leaps power-down and wake-up", corner, body, f".include {CELL_LOGIC}", nodes,
+    # the logic runs as its RTL under d_cosim, as in convert. the kit-cell
+    # netlist stopped ngspice at clock and supply edges in every corner
+    # (doc/failures/wake-stalls.rst). rst_n comes from pwrsw's transistors,
+    # so its hold while vddl rises is still checked here
+    nodes = ["i(vdd)", "v(xdut.rst_n)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
+    text = deck("leaps power-down and wake-up", corner, body, f".include {COSIM_LOGIC}", nodes,
                 f"tran 1n {stop:.6g} 0 10n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'])
     run_deck(folder, "powerdown", text, ["written"])
-    times, (current, track, *bits) = read_wrdata(folder / "waves.txt", len(nodes))
+    times, (current, reset, track, *bits) = read_wrdata(folder / "waves.txt", len(nodes))
 
     supply = [-value for value in current]
     idd = measure.average_current_na(times, supply, second_release - SLEEP_WINDOW, second_release)
     print(f"idd_na = {idd:.3f}")
 
     errors = []
-    for label, edge in (("first", first_edge), ("second", second_edge)):
+    for label, release, edge in (("first", FIRST_RELEASE, first_edge), ("second", second_release, second_edge)):
+        # reset hold: rst_n low from the release until the hold lets it rise
+        released = measure.first_rise(times, reset, vdd / 2, release)
+        held = [value for time, value in zip(times, reset) if release <= time <= released - RISE_MARGIN]
+        if not held:
+            raise measure.MeasureError(f"rst_n rose within {RISE_MARGIN * 1e9:.0f} ns of the {label} release")
+        print(f"{label}_reset_release_ns = {(released - release) * 1e9:.3f}")
+        print(f"{label}_reset_peak_v = {max(held):.4f}")
+        if max(held) > RESET_LOW * vdd:
+            print(f"powerdown: rst_n rose to {max(held):.3f} V before the {label} reset release",
+                  file=sys.stderr)
+            return
+
         began = measure.first_rise(times, track, vdd / 2, edge - PERIOD / 2)
         late = began - edge
         print(f"{label}_launch_delay_ns = {late * 1e9:.3f}")

@@ -123,8 +123,8 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L3
      - high
      - powerdown at ss_cold stopped with 'timestep too small' at the first PD release, so wake_up had no value there.
-     - A deck of pwrsw and the kit-cell logic alone stopped at the same instant and showed rst_n lifted to 0.27 V while VDDL rose, because the reset hold's inverters on VDDL lag their own supply. A second clamp, driven from VDD, now holds rst_n low until the hold node is up (doc/failures/reset-glitch.rst). The whole macro then still stopped at the first clock edges of the wake conversion at every corner with a 10 ns step limit. The logic block alone stops the same way; there every node is NaN from the first failed attempt at the edge, and ngspice starts each shorter retry from that iterate, so the step collapses. No step limit, solver, integration order or pivot setting tried cured it, and the device or factorisation that first gives the NaN was not found (doc/failures/wake-stalls.rst, with each attempt). In the CI run of revision a49d4c0 the 1 ns retry carried tt and ff_hot through, but at ss_cold the 1 ns run and the run from zero initial conditions both stopped at 6.96 us, the first decision of the wake conversion. So wake_up is met at tt and ff_hot only after a retry, has no value at ss_cold (signoff/pending, leaps:spec:wake_up), and the crossing at ff_wcs has no value either. Open.
-     - powerdown (wake_up, sleep_current) at every corner.
+     - A deck of pwrsw and the kit-cell logic alone stopped at the same instant and showed rst_n lifted to 0.27 V while VDDL rose, because the reset hold's inverters on VDDL lag their own supply. A second clamp, driven from VDD, now holds rst_n low until the hold node is up (doc/failures/reset-glitch.rst). The whole macro then still stopped at the first clock edges of the wake conversion at every corner with a 10 ns step limit. The logic block alone stops the same way; there every node is NaN from the first failed attempt at the edge, and ngspice starts each shorter retry from that iterate, so the step collapses. No step limit, solver, integration order or pivot setting tried cured it, and the device or factorisation that first gives the NaN was not found (doc/failures/wake-stalls.rst, with each attempt). In the CI run of revision a49d4c0 the 1 ns retry carried tt and ff_hot through, but at ss_cold the 1 ns run and the run from zero initial conditions both stopped at 6.96 us. The stalls follow the kit-cell netlist, so powerdown now runs the logic as its RTL under d_cosim, as convert and stress do, and prints the peak of rst_n (from pwrsw's transistors) before each reset release. It then runs through with its 10 ns limit and no retry at every corner, and wake_up is met at tt, ss_cold and ff_hot.
+     - powerdown (wake_up, sleep_current, rst_n held while VDDL rises) at every corner.
    * - L4
      - medium
      - The trapezoidal retry edited the deck's own .option line, while signoff's header also sets method=gear.

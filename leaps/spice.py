@@ -10,7 +10,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "ip" / "leaps_adc.spice"
 COSIM_LOGIC = ROOT / "ip" / "sar_ctrl_cosim.spice"
-CELL_LOGIC = ROOT / "build" / "sar_ctrl.spice"
 
 
 def kit_cells():

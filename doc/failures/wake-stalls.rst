@@ -49,4 +49,8 @@ Later probes (decks cut from the tt, ss_cold and ff_hot powerdown runs of revisi
 
 With ngspice's debug output on (``set ngdebug``) the logic-alone deck and the ss_cold deck show every node at NaN from the first failed attempt; the same NaN iterates come and go during the gmin stepping of the operating point, which recovers from them. The r3_cmc resistors print that their voltage to the body exceeds vmax at the failed attempt, so the Newton iterate has left the rails by far before it turns to NaN. After a breakpoint ngspice's first step runs to the next breakpoint, which is the top of the 0.1 ns clock edge, so one step spans the whole edge and the switching of every flip-flop, and at a decision a 0.5 ns step spans the latch's regeneration. The kit's PSP and r3_cmc models have no voltage limiting, so such a step can send an iterate far out. ngspice starts each shorter retry from the last Newton iterate, so once an iterate is NaN no step can pass and the step falls to 1e-20 s; the node it names is then the first node that is not a source. The failure does not follow one cell, one solver or one step limit, and which device evaluation or factorisation first gives the NaN was not found. No circuit fault showed in the saved nodes: nothing moves fast before the edge, the stack nodes left outside the rails (above) sit still, and the same conversions with the RTL under d_cosim never stop.
 
-In the CI run of revision a49d4c0 the 1 ns retry carried tt and ff_hot through; at ss_cold the 1 ns run and the run from zero initial conditions stopped at the same instant, 6.96 us (zero initial conditions change nothing here, since VDD starts at 0 V), so wake_up has no value at ss_cold and stands in signoff/pending. The energy deck runs with a 1 ns step limit. The powerdown bench keeps its 10 ns limit and relies on the retries of leaps/spice.py (1 ns, then zero initial conditions), since each changes the step sequence, and every retry is logged in retries.log and listed in the README. That a CI run still needs these retries stands in signoff/pending (powerdown_retries).
+In the CI run of revision a49d4c0 the 1 ns retry carried tt and ff_hot through; at ss_cold the 1 ns run and the run from zero initial conditions stopped at the same instant, 6.96 us, so wake_up had no value there.
+
+The stalls follow the kit-cell netlist of the logic, so powerdown now runs the logic as its RTL under d_cosim, as convert and stress already do. Two more decks cut from the ss_cold run confirmed this before the change: the whole macro with that RTL ran all 31 us with the 10 ns limit in 2.5 CPU-minutes, while the whole macro with the kit-cell logic held idle (START low, no conversion) stopped 165 ns after PD rose, as VDDL collapsed. A third deck gave every net of the kit-cell netlist 2 fF of wire load, which moved the ss_cold stop to 2.02 us, just after the PD release. What the change gives up is the kit-cell logic's own power-up; rst_n comes from pwrsw's transistors in both forms, and the bench now prints its peak from each PD release until the hold lets it rise (under 3 mV at every corner, against 0.2 VDD that the bench allows) and fails above that. The sleep current moved by under 0.2 nA (ff_hot 68.97 nA against 69.39 nA), because the header's off current sets the VDDL branch whatever hangs on VDDL. The energy deck keeps the kit-cell logic, since its gates' switching belongs in the energy per conversion, and runs with a 1 ns step limit.
+
+With the RTL, powerdown ran through with its 10 ns limit and no retry at tt, ss_cold and ff_hot (signoff sim, 150 to 175 s a corner against some 17 minutes before), and wake_up is met at all three. The retries of leaps/spice.py stay as a logged safety net.
