@@ -143,7 +143,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L7
      - medium
      - Stress at ss_cold, 1.3 V: the b8 driver's predriver pMOS saw 1.567 V from drain to source and 0.267 V of junction forward bias, as its stack node was kicked above VDD.
-     - The predriver stack has enb on the supply side, so its node sits near ground while the driver is disabled. The TGs turn on over some 10 ns, so M1 holds TOP after a full-scale input change, and refsw lets its well down more slowly, so gate_b follows it. Two pull-downs in refsw grew from 0.3 to 1 um after bottom_high and precharge_b were seen 0.23 to 0.29 V under ground. The least margin is now 0.06 to 0.08 V, a junction forward bias in refsw, short of the 0.1 V aimed at.
+     - The predriver stack has enb on the supply side, so its node sits near ground while the driver is disabled. The TGs turn on over some 10 ns, so M1 holds TOP after a full-scale input change, and refsw lets its well down more slowly, so gate_b follows it. Two pull-downs in refsw grew from 0.3 to 1 um after bottom_high and precharge_b were seen 0.23 to 0.29 V under ground. That left 0.06 to 0.08 V, a junction forward bias in refsw as its well was let down. Cb then went from 1.5 to 3 pF, because the gate shifter's fight at SAMPLE's fall takes a fixed charge from the well (doc/failures/well-let-down.rst), and bottom_high and precharge_b got 10 fF each; the least margin was then 0.091 V at tt, a plate dragged under ground by TOP's edge when b8 falls. The b8 driver is now half as wide (doc/failures/plate-kick.rst), and the least margin is 0.105 V (ss_cold) to 0.122 V (tt, ff_hot) in signoff sim runs on the extracted cells.
      - stress at every corner, aimed at 0.1 V of margin.
 
 Comparator noise

@@ -57,7 +57,9 @@ xtn0 vin tgon b0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtp0 vin tgonb b0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * search drivers, pmos 3.2 times the nmos for equal pull-up and pull-down
-xdr8 d7 drvon drvonb b8 vdd vss bps_driver wn=1u wp=3.2u
+* b8 at half the scaled width: its edge sets the slew of top, which
+* kicked the held plates under ground at full width
+xdr8 d7 drvon drvonb b8 vdd vss bps_driver wn=0.5u wp=1.6u
 xdr7 d6 drvon drvonb b7 vdd vss bps_driver wn=0.5u wp=1.6u
 xdr6 d5 drvon drvonb b6 vdd vss bps_driver wn=0.3u wp=1u
 xdr5 d4 drvon drvonb b5 vdd vss bps_driver wn=0.15u wp=0.48u

@@ -25,8 +25,10 @@ xp2b pgate_b pgate well well sg13_hv_pmos w=0.3u l=1u ng=1
 xcpb pgate_b vss cap_cmim w=2.6u l=2.6u
 xcpg pgate well cap_cmim w=1.6u l=1.6u
 
-* bootstrap capacitor, 1.5 pF, about 15 times the boosted node
-xcb well bottom cap_cmim w=31.6u l=31.6u
+* bootstrap capacitor, 3 pF, about 30 times the boosted node. the gate
+* shifter's fight at sample fall takes a fixed charge from the well, and at
+* 1.5 pF the well then landed 0.22 to 0.24 v under vdd when it was let down
+xcb well bottom cap_cmim w=44.7u l=44.7u
 
 * input inverter
 xin sample_b sample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -67,11 +69,14 @@ xlp bottom_low bottom vdd vdd sg13_hv_pmos w=0.15u l=1u ng=1
 * saw both nodes 0.23 to 0.29 v under ground at the well's edges
 xkn bottom_high bottom_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xkp bottom_high bottom_low vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+* the precharge edges still kicked both nodes 0.23 v under ground, extracted at ss_cold
+xchb bottom_high vss cap_cmim w=2.6u l=2.6u
 xran precharge hold vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xrbn precharge bottom_high vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xrap precharge_m hold vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xrbp precharge bottom_high precharge_m vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xpn precharge_b precharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpp precharge_b precharge vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xcpr precharge_b vss cap_cmim w=2.6u l=2.6u
 
 .ends refsw
