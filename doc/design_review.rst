@@ -54,7 +54,7 @@ Findings
      - medium
      - VDD ramping with PD low powers the flip-flops up at random, and the sequencer may hang outside states 0 to 11.
      - PD must be high while VDD ramps (datasheet). Every counter state outside 0 to 11 returns to idle at the next edge.
-     - powerdown (starts from a VDD ramp with PD high): built. logic bench: not yet.
+     - powerdown (starts from a VDD ramp with PD high, the logic as RTL reset by pwrsw's rst_n): built. logic bench: not yet.
    * - R9
      - medium
      - START fed several flip-flops, so an edge near CLK could start the counter without TRACK.
@@ -63,13 +63,13 @@ Findings
    * - R10
      - high
      - A whole conversion with the kit-cell logic costs minutes of CPU, so the benches cannot all run it.
-     - Benches that measure only the analog run the RTL under d_cosim, or a timed bench sequence in place of the logic. Energy and powerdown run the kit-cell netlist. Every bench saves only its nodes.
+     - Benches that measure only the analog run the RTL under d_cosim, or a timed bench sequence in place of the logic. Energy runs the kit-cell netlist. Powerdown ran it too until its stalls moved it to the RTL (L3). Every bench saves only its nodes.
      - CPU table below, .ci/run time: built.
    * - R11
      - medium
      - The planted MSB fault would rerun the whole conversion at three corners.
      - The cdac bench prints the group capacitances and a weight_error_lsb row of the project's own.
-     - cdac_weight: built. The planted fault: not yet.
+     - cdac_weight: built. msb_short: built, caught by cdac_weight.
    * - R12
      - low
      - VDDL had no decoupling for the clock edges of about 25 flip-flops.
@@ -94,7 +94,7 @@ Findings
      - medium
      - The crossings left out ff at 85 C and 1.1 V, and passives set against transistors.
      - The crossing targets include ff at 85 C and 1.1 V, ss with bcs passives and ff with wcs passives, for each block's shortest bench.
-     - crossings: not yet.
+     - crossings: run once by ``make crossings`` on revision 334e901, every row met (crossings/results.md).
 
 Review of the landed circuit
 ----------------------------
@@ -119,7 +119,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
      - medium
      - The leak bench's droop of 0.14 to 0.24 mV over nine cycles was reltol times TOP, larger at ss_cold than at ff_hot.
      - The leak run sets reltol to 1e-6 and vntol to 1 nV for itself, which resolves TOP to about 2 uV (0.0005 LSB). An rshunt set for every run once drooped TOP by 0.39 LSB through the internal node of every unit capacitor, and was dropped (doc/failures/shunt-on-top.rst).
-     - leak (top_plate_leakage) at ff_hot, both supply ends, on the extracted cdac and refsw. The cb_tenth fault does not move it past 0.25 LSB (0.023 LSB, the well still boosts above TOP), so that fault stands in signoff/pending as a listed miss.
+     - leak (top_plate_leakage) at ff_hot, both supply ends, on the extracted cdac and refsw. The cb_tenth fault does not move it past 0.25 LSB (0.023 LSB with Cb at 1.5 pF, 0.025 LSB at 3 pF, the well still boosts above TOP), so that fault stands in signoff/pending as a listed miss.
    * - L3
      - high
      - powerdown at ss_cold stopped with 'timestep too small' at the first PD release, so wake_up had no value there.
@@ -133,7 +133,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L5
      - high
      - A clean-clone ``.ci/run`` with two other simulations beside it took 68 minutes and 482 CPU-minutes and failed: powerdown ran past the bench code's 1800 s limit and offset at ss_cold needed up to 108 stall retries a sample.
-     - The operating points at ss_cold were lost on small pivots of nodes that only off devices reach. pivtol 1e-20 is set for every run (without it 4 of 20 ss_cold samples lose their operating point), and the decision runs start from shared nodesets. No rshunt is set. The wall-clock limit in the bench code is gone. A decision now runs from the settled track phase to the latched decision (1.38 us instead of 2.7 us), the flip level is found from the integration lead and the decisions (about 5 decisions instead of 10), and the trim search walks from a predicted code, so a sample takes about 9 decisions instead of 35. The clean-clone ``.ci/run`` of revision a49d4c0 took 20 minutes and 112 CPU-minutes on 8 cores, and no offset sample needed a retry; only powerdown did (L3).
+     - The operating points at ss_cold were lost on small pivots of nodes that only off devices reach. pivtol 1e-20 is set for every run (without it 4 of 20 ss_cold samples lose their operating point), and the decision runs start from shared nodesets. No rshunt is set. The wall-clock limit in the bench code is gone. A decision now runs from the settled track phase to the latched decision (1.38 us instead of 2.7 us), the flip level is found from the integration lead and the decisions (about 5 decisions instead of 10), and the trim search walks from a predicted code, so a sample takes about 9 decisions instead of 35. The clean-clone ``.ci/run`` of revision a49d4c0 took 20 minutes and 112 CPU-minutes on 8 cores, and no offset sample needed a retry; only powerdown did (L3). With powerdown on the RTL, the run of revision 334e901 took 14 minutes and 102 CPU-minutes with no retry at all.
      - CPU table below and /usr/bin/time of ``.ci/run``.
    * - L6
      - high
@@ -180,7 +180,7 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision a49d4c0 (from the folder's command file to its log), which with one thread a run is close to its CPU time; the run counts are those of that CI run.
+One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision 334e901 (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores (a load of up to 17), so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 
 .. list-table::
    :header-rows: 1
@@ -189,25 +189,25 @@ One thread per ngspice run, on this machine (8 cores). The bench rows are the wa
      - Seconds, all runs
      - Longest run
    * - offset (40 mismatch samples, ss_cold and ff_hot)
-     - 2,034
-     - 81 s
-   * - powerdown (3 corners; each 10 ns run stopped, then 1 ns at tt and ff_hot, and 1 ns and zero initial conditions at ss_cold)
-     - 3,028
-     - 1,179 s (tt: 1 min to the stop, then 17 min at 1 ns)
+     - 2,578
+     - 103 s
+   * - powerdown (3 corners, trim search and the 10 ns run with the RTL)
+     - 1,075
+     - 366 s
    * - convert (3 corners, trim search and eight conversions)
-     - 672
-     - 244 s
-   * - energy (tt, 1 ns step)
-     - 474
-     - 474 s
+     - 1,009
+     - 345 s
+   * - energy (tt, 1 ns step, kit-cell logic)
+     - 691
+     - 691 s
    * - stress (3 corners at 1.3 V)
-     - 404
-     - 194 s
+     - 551
+     - 294 s
    * - trim, leak, cdac
-     - 85
-     - 19 s
+     - 113
+     - 29 s
    * - whole ``.ci/run`` (tests, layout, rules, three configurations), /usr/bin/time
-     - 6,758 (112.6 CPU-minutes)
-     - 20 min 19 s of wall time
+     - 6,120 (102 CPU-minutes)
+     - 13 min 56 s of wall time
 
-The powerdown retry at tt is the longest path of the run; on a machine with 2 cores the same work would take about an hour. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.
+No run needed a retry. On a machine with 2 cores the same 102 CPU-minutes take at least 51 minutes of wall time, inside the 120 minutes that CI allows. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.

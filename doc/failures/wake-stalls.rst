@@ -5,7 +5,7 @@ With the reset glitch mended (doc/failures/reset-glitch.rst), the powerdown benc
 
 The node that ngspice names ('vin', 'trim2', or the tie cell's inner node in the logic-alone deck) is the first node of the matrix that is not a source: every node is NaN by then (below), so the name does not point at the cause. Runs that changed anything small went past that edge: a 2 ns or 1 ns step limit (in the decks cut short at 4.2 us), chgtol 1e-16, pivtol at its default, or a shunt of 1e15 Ohm. More Newton iterations a step (itl4 = 100) and a tighter trtol did not help, and neither did KLU, which was far slower. The energy deck met the same at a comparator decision (7.49 us) with a 2 ns limit.
 
-The crossing run at ff_wcs stopped again at 6.95 us, some 12 ns after CKC rose for the first decision of the wake conversion, with a 1 ns limit and from zero initial conditions alike, so powerdown has no value at that corner (crossings/results.md, signoff/pending).
+The crossing run at ff_wcs stopped again at 6.95 us, some 12 ns after CKC rose for the first decision of the wake conversion, with a 1 ns limit and from zero initial conditions alike. With the RTL (below) it runs through there too (crossings/results.md).
 
 Later probes (decks cut from the tt, ss_cold and ff_hot powerdown runs of revision a49d4c0, each run once):
 
@@ -53,4 +53,4 @@ In the CI run of revision a49d4c0 the 1 ns retry carried tt and ff_hot through; 
 
 The stalls follow the kit-cell netlist of the logic, so powerdown now runs the logic as its RTL under d_cosim, as convert and stress already do. Two more decks cut from the ss_cold run confirmed this before the change: the whole macro with that RTL ran all 31 us with the 10 ns limit in 2.5 CPU-minutes, while the whole macro with the kit-cell logic held idle (START low, no conversion) stopped 165 ns after PD rose, as VDDL collapsed. A third deck gave every net of the kit-cell netlist 2 fF of wire load, which moved the ss_cold stop to 2.02 us, just after the PD release. What the change gives up is the kit-cell logic's own power-up; rst_n comes from pwrsw's transistors in both forms, and the bench now prints its peak from each PD release until the hold lets it rise (under 3 mV at every corner, against 0.2 VDD that the bench allows) and fails above that. The sleep current moved by under 0.2 nA (ff_hot 68.97 nA against 69.39 nA), because the header's off current sets the VDDL branch whatever hangs on VDDL. The energy deck keeps the kit-cell logic, since its gates' switching belongs in the energy per conversion, and runs with a 1 ns step limit.
 
-With the RTL, powerdown ran through with its 10 ns limit and no retry at tt, ss_cold and ff_hot (signoff sim, 150 to 175 s a corner against some 17 minutes before), and wake_up is met at all three. The retries of leaps/spice.py stay as a logged safety net.
+With the RTL, powerdown ran through with its 10 ns limit and no retry at tt, ss_cold and ff_hot (signoff sim, 150 to 175 s a corner on an otherwise idle machine, against 20 minutes for tt with its 1 ns retry in the CI run of revision a49d4c0), and wake_up is met at all three. The retries of leaps/spice.py stay as a logged safety net.

@@ -16,33 +16,47 @@ LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-
 
 ## Results
 
-Every figure comes from ngspice 45 with the kit's models, on the whole macro with cdac and refsw extracted from their drawn layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The figures are from the `.ci/run` named below the table. There is no model yet.
+Every figure comes from ngspice 45 with the kit's models, on the whole macro with cdac and refsw extracted from their drawn layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The logic runs as its sg13g2 cell netlist in the energy bench and as its RTL under d_cosim, with kit-cell output buffers on VDDL, in the other whole-macro benches, since the cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst). The figures are from the `.ci/run` named below the table. There is no model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | conversion: largest code error over eight levels, trimmed | at most 1 LSB | 0.0571 | 0.32 | 0.0571 |
-| energy per conversion | at most 50 pJ | 27.30 | | |
-| sleep_current | at most 300 nA (ff_hot) | 2.361 (stretch) | | 69.39 |
-| wake_up: code error of the conversions after each PD release | at most 1 LSB | 0 (1 ns retry) | no value (pending) | 0 (1 ns retry) |
-| top_plate_leakage, at 1.1 V / 1.3 V | at most 0.25 LSB | | | 0.0274 / 0.0295 |
-| device_stress: least margin to a rating, 1.3 V | at least 0 V (0.1 V aimed at) | 0.0794 | 0.0661 | 0.0598 |
-| offset_trimmed: largest residual, 20 samples | at most 0.5 LSB | | 0.282 | 0.287 |
-| offset untrimmed: mean, sigma (range), 20 samples | stretch | | 9.87 mV, 3.05 mV (4.16 to 16.52) | 15.64 mV, 3.55 mV (8.65 to 21.74) |
-| trim codes over the 20 samples (nominal sample) | stretch | (11) | 8 to 14 (12) | 7 to 13 (10) |
+| energy per conversion | at most 50 pJ | 27.39 | | |
+| sleep_current | at most 300 nA (ff_hot) | 2.169 (stretch) | | 67.68 |
+| wake_up: code error of the conversions after each PD release | at most 1 LSB | 0 | 0 | 0 |
+| top_plate_leakage, at 1.1 V / 1.3 V | at most 0.25 LSB | | | 0.0299 / 0.0295 |
+| device_stress: least margin to a rating, 1.3 V | at least 0 V (0.1 V aimed at) | 0.1217 | 0.1048 | 0.1219 |
+| offset_trimmed: largest residual, 20 samples | at most 0.5 LSB | | 0.224 | 0.314 |
+| offset untrimmed: mean, sigma (range), 20 samples | stretch | | 9.01 mV, 4.11 mV (-2.66 to 15.30) | 14.61 mV, 4.81 mV (3.04 to 21.14) |
+| trim codes over the 20 samples (nominal sample) | stretch | (11) | 9 to 17 (12) | 8 to 15 (10) |
 | trim_step: largest step between adjacent codes | at most 3 mV | 2.527 | 2.294 | 2.761 |
 | cdac_weight (project row, extracted array) | at most 0.25 LSB | 0.0702 | 0.0664 | 0.0747 |
 
-The drawn cells' own rows, from their configurations of kind analog (extracted) and from `signoff sim --schematic` on the same revision:
+The drawn cells' own rows, from their configurations of kind analog (extracted) and from `signoff sim --schematic` on revision 334e901:
 
 | Row | Limit | Corner | Schematic | Extracted |
 |---|---|---|---|---|
 | cdac_weight (cdac.toml) | at most 0.25 LSB | tt | 0 | 0.0702 |
 | cdac_weight | | ss_cold | 0.0001 | 0.0664 |
 | cdac_weight | | ff_hot | 0.0001 | 0.0747 |
-| refsw_leakage (refsw.toml), TOP at 1.5 VDD for nine cycles, 1.1 V / 1.3 V | at most 0.25 LSB | ff_hot | 0.00265 / 0.00257 | 0.00265 / 0.00258 |
-| top_plate_leakage on the whole macro (leaps.toml), 1.1 V / 1.3 V | at most 0.25 LSB | ff_hot | 0.0291 / 0.0266 | 0.0274 / 0.0295 |
+| refsw_leakage (refsw.toml), TOP at 1.5 VDD for nine cycles, 1.1 V / 1.3 V | at most 0.25 LSB | ff_hot | 0.00295 / 0.00285 | 0.00294 / 0.00285 |
+| top_plate_leakage on the whole macro (leaps.toml), 1.1 V / 1.3 V | at most 0.25 LSB | ff_hot | 0.0291 / 0.0287 | 0.0299 / 0.0295 |
 
-The figures come from one `.ci/run` on a clean clone of revision a49d4c0 with an empty HOME (circuits and benches are unchanged since): 20 minutes of wall time and 112 CPU-minutes on 8 cores (/usr/bin/time), ending SIGNOFF PASS for cdac and refsw and SIGNOFF FAIL for leaps, because wake_up at ss_cold gave no value (it now stands in signoff/pending, so that configuration ends SIGNOFF OPEN). Only powerdown needed retries: its 10 ns run stopped at a rising CLK edge at every corner (4.02 us at tt and ss_cold, 6.52 us at ff_hot); the 1 ns retry went through at tt and ff_hot, and at ss_cold the 1 ns retry and the run from zero initial conditions both stopped at 6.96 us, the first decision of the wake conversion (doc/failures/wake-stalls.rst). The schematic column of the cells is from `signoff sim --schematic` on the same revision; the stretch rows gate nothing. A blank cell is a corner at which the row is not judged.
+The figures come from one `.ci/run` on a clean clone of revision 334e901 with an empty HOME: 14 minutes of wall time and 102 CPU-minutes on 8 cores (/usr/bin/time), ending SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps, whose failing items all stand in signoff/pending. No run needed a retry. The crossing corners, run once outside CI by `make crossings` on the same revision, met every row that they ran (crossings/results.md). The stretch rows gate nothing. A blank cell is a corner at which the row is not judged.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| cdac | 4,795 um2 | drawn (figure of the cdac configuration) |
+| refsw | 6,119 um2 | drawn (figure of the refsw configuration) |
+| sar_ctrl | about 3,200 um2 | estimated: 2,212 um2 of cell area in Yosys's report against the kit's typical Liberty, placed at 70% density |
+| pwrsw | about 1,800 um2 | estimated |
+| bpswitch | about 700 um2 | estimated |
+| comparator | about 150 um2 | estimated |
+| macro | about 0.02 mm2 | estimated: the blocks and 20% for routing between them |
+
+The estimates of the schematic blocks are four times the gate area of each MOS device, and 1.5 times the drawn area of the VDDL decoupling device and of each resistor and MIM capacitor.
 
 ## Pins
 
@@ -99,8 +113,8 @@ make convert    # main job: trim search and the eight levels at tt on the whole 
 make test       # builds the logic and the array netlist, runs the tests
 ```
 
-`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner (about 20 minutes on 8 cores). `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner (about 14 minutes on 8 cores). `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Open items
 
-Everything not built yet and every figure not met stands in signoff/pending, which `.ci/run` prints: the real-number model and its agreement row, the SNDR stretch row, the logic bench, reset test and OpenROAD flow, the fault_sar_reset fault, the datasheet, the cb_tenth fault (a listed miss), wake_up at ss_cold (no value, the powerdown run stops), the retries powerdown still needs at tt and ff_hot, the powerdown crossing at ff_wcs, and the stress margin short of 0.1 V.
+Everything not built yet and every figure not met stands in signoff/pending, which `.ci/run` prints: the real-number model and its agreement row, the SNDR stretch row, the logic bench, reset test and OpenROAD flow, the fault_sar_reset fault, the datasheet, and the cb_tenth fault, a listed miss (the well still boosts above TOP with Cb at a tenth, and leak gives 0.025 LSB).

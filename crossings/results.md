@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-Made by ``make crossings`` (scripts/crossings.py, crossings/leaps.toml) on revision 3665326. Each block's shortest bench runs on the schematic with the drawn cells extracted, once at each corner, the offset rows on mismatch samples 1 and 2. Missed rows stand as they were printed.
+Made by ``make crossings`` (scripts/crossings.py, crossings/leaps.toml) on revision 334e901. Each block's shortest bench runs on the schematic with the drawn cells extracted, once at each corner, the offset rows on mismatch samples 1 and 2. Missed rows stand as they were printed.
 
 cdac, ``cdac`` at ``ss_hot_low``
 
@@ -30,42 +30,42 @@ cdac, ``cdac`` at ``ff_wcs``
 
 refsw, ``leak`` at ``ss_hot_low``
 
-- leak ss_hot_low vdd=1.1: top_held_v=1.6141, droop_mv=0.2, gain=0.9347, error_lsb=0.0498
-- leak ss_hot_low vdd=1.3: top_held_v=1.9082, droop_mv=0.2, gain=0.9356, error_lsb=0.0421
-- row top_plate_leakage, met on the schematic: 0.0498 LSB (at most 0.25) at ss_hot_low vdd=1.1; 2 values from 0.0421 to 0.0498
+- leak ss_hot_low vdd=1.1: top_held_v=1.6142, droop_mv=0.2, gain=0.9349, error_lsb=0.0498
+- leak ss_hot_low vdd=1.3: top_held_v=1.9083, droop_mv=0.21, gain=0.9358, error_lsb=0.0442
+- row top_plate_leakage, met on the schematic: 0.0498 LSB (at most 0.25) at ss_hot_low vdd=1.1; 2 values from 0.0442 to 0.0498
 
 refsw, ``leak`` at ``ff_cold_low``
 
-- leak ff_cold_low vdd=1.1: top_held_v=1.613, droop_mv=0.18, gain=0.9326, error_lsb=0.0449
-- leak ff_cold_low vdd=1.3: top_held_v=1.9069, droop_mv=0.24, gain=0.9337, error_lsb=0.0506
+- leak ff_cold_low vdd=1.1: top_held_v=1.6131, droop_mv=0.18, gain=0.933, error_lsb=0.0449
+- leak ff_cold_low vdd=1.3: top_held_v=1.9071, droop_mv=0.24, gain=0.9341, error_lsb=0.0506
 - row top_plate_leakage, met on the schematic: 0.0506 LSB (at most 0.25) at ff_cold_low vdd=1.3; 2 values from 0.0449 to 0.0506
 
 refsw, ``leak`` at ``ff_hot_low``
 
-- leak ff_hot_low vdd=1.1: top_held_v=1.6133, droop_mv=0.11, gain=0.9332, error_lsb=0.0274
-- leak ff_hot_low vdd=1.3: top_held_v=1.9071, droop_mv=0.14, gain=0.934, error_lsb=0.0295
-- row top_plate_leakage, met on the schematic: 0.0295 LSB (at most 0.25) at ff_hot_low vdd=1.3; 2 values from 0.0274 to 0.0295
+- leak ff_hot_low vdd=1.1: top_held_v=1.6134, droop_mv=0.12, gain=0.9335, error_lsb=0.0299
+- leak ff_hot_low vdd=1.3: top_held_v=1.9073, droop_mv=0.14, gain=0.9343, error_lsb=0.0295
+- row top_plate_leakage, met on the schematic: 0.0299 LSB (at most 0.25) at ff_hot_low vdd=1.1; 2 values from 0.0295 to 0.0299
 
 refsw, ``leak`` at ``ss_bcs``
 
-- leak ss_bcs vdd=1.1: top_held_v=1.5128, droop_mv=0.1, gain=0.7505, error_lsb=0.031
-- leak ss_bcs vdd=1.3: top_held_v=1.9064, droop_mv=0.21, gain=0.933, error_lsb=0.0443
-- row top_plate_leakage, met on the schematic: 0.0443 LSB (at most 0.25) at ss_bcs vdd=1.3; 2 values from 0.031 to 0.0443
+- leak ss_bcs vdd=1.1: top_held_v=1.5158, droop_mv=0.1, gain=0.756, error_lsb=0.0308
+- leak ss_bcs vdd=1.3: top_held_v=1.9066, droop_mv=0.22, gain=0.9333, error_lsb=0.0464
+- row top_plate_leakage, met on the schematic: 0.0464 LSB (at most 0.25) at ss_bcs vdd=1.3; 2 values from 0.0308 to 0.0464
 
 refsw, ``leak`` at ``ff_wcs``
 
-- leak ff_wcs vdd=1.1: top_held_v=1.6145, droop_mv=0.15, gain=0.9354, error_lsb=0.0373
-- leak ff_wcs vdd=1.3: top_held_v=1.9085, droop_mv=0.17, gain=0.9361, error_lsb=0.0358
-- row top_plate_leakage, met on the schematic: 0.0373 LSB (at most 0.25) at ff_wcs vdd=1.1; 2 values from 0.0358 to 0.0373
+- leak ff_wcs vdd=1.1: top_held_v=1.6146, droop_mv=0.15, gain=0.9356, error_lsb=0.0373
+- leak ff_wcs vdd=1.3: top_held_v=1.9086, droop_mv=0.18, gain=0.9364, error_lsb=0.0379
+- row top_plate_leakage, met on the schematic: 0.0379 LSB (at most 0.25) at ff_wcs vdd=1.3; 2 values from 0.0373 to 0.0379
 
 bpswitch and trim groups, ``trim`` at ``ss_hot_low``
 
-- trim ss_hot_low: unit_top_mv=3.99, step_min_mv=1.9384, range_lsb=15.454, step_max_mv=2.2938
-- row trim_step, met on the schematic: 2.2938 mV (at most 3) at ss_hot_low
+- trim ss_hot_low: unit_top_mv=3.98, step_min_mv=1.9433, range_lsb=15.492, step_max_mv=2.2996
+- row trim_step, met on the schematic: 2.2996 mV (at most 3) at ss_hot_low
 
 bpswitch and trim groups, ``trim`` at ``ff_cold_low``
 
-- trim ff_cold_low: unit_top_mv=3.97, step_min_mv=1.8941, range_lsb=15.484, step_max_mv=2.3378
+- trim ff_cold_low: unit_top_mv=3.97, step_min_mv=1.8833, range_lsb=15.484, step_max_mv=2.3378
 - row trim_step, met on the schematic: 2.3378 mV (at most 3) at ff_cold_low
 
 bpswitch and trim groups, ``trim`` at ``ff_hot_low``
@@ -75,80 +75,80 @@ bpswitch and trim groups, ``trim`` at ``ff_hot_low``
 
 bpswitch and trim groups, ``trim`` at ``ss_bcs``
 
-- trim ss_bcs: unit_top_mv=3.97, step_min_mv=1.8833, range_lsb=15.479, step_max_mv=2.3378
+- trim ss_bcs: unit_top_mv=3.97, step_min_mv=1.8941, range_lsb=15.481, step_max_mv=2.3378
 - row trim_step, met on the schematic: 2.3378 mV (at most 3) at ss_bcs
 
 bpswitch and trim groups, ``trim`` at ``ff_wcs``
 
-- trim ff_wcs: unit_top_mv=4.71, step_min_mv=2.2857, range_lsb=15.48, step_max_mv=2.717
+- trim ff_wcs: unit_top_mv=4.71, step_min_mv=2.2857, range_lsb=15.482, step_max_mv=2.717
 - row trim_step, met on the schematic: 2.717 mV (at most 3) at ff_wcs
 
 comparator in place, ``offset`` at ``ss_hot_low``
 
-- offset ss_hot_low mismatch: untrimmed_mv=8.3696..8.5685(sigma 0.141), trim_code=12, residual_lsb=0.0272..0.0309(sigma 0.00262), decisions=8..9(sigma 0.707)
-- row offset_trimmed, met on the schematic: 0.0309 LSB (at most 0.5) at ss_hot_low sample 2; 2 values from 0.0272 to 0.0309
-- row offset_untrimmed_spread, measured on the schematic: 0.1406435 mV (no limit) at ss_hot_low, sigma of 2 samples
-- row offset_trim_code, measured on the schematic: 12 (no limit) at ss_hot_low sample 1; 2 values from 12 to 12
+- offset ss_hot_low mismatch: untrimmed_mv=-1.5966..12.675(sigma 10.1), trim_code=10..17(sigma 4.95), residual_lsb=0.0752..0.1534(sigma 0.0553), decisions=9..11(sigma 1.41)
+- row offset_trimmed, met on the schematic: 0.1534 LSB (at most 0.5) at ss_hot_low sample 1; 2 values from 0.0752 to 0.1534
+- row offset_untrimmed_spread, measured on the schematic: 10.09147 mV (no limit) at ss_hot_low, sigma of 2 samples
+- row offset_trim_code, measured on the schematic: 17 (no limit) at ss_hot_low sample 1; 2 values from 10 to 17
 
 comparator in place, ``offset`` at ``ff_cold_low``
 
-- offset ff_cold_low mismatch: untrimmed_mv=9.7559..9.82(sigma 0.0453), trim_code=11, residual_lsb=0.1532..0.1896(sigma 0.0257), decisions=9..10(sigma 0.707)
-- row offset_trimmed, met on the schematic: 0.1896 LSB (at most 0.5) at ff_cold_low sample 2; 2 values from 0.1532 to 0.1896
-- row offset_untrimmed_spread, measured on the schematic: 0.04532554 mV (no limit) at ff_cold_low, sigma of 2 samples
-- row offset_trim_code, measured on the schematic: 11 (no limit) at ff_cold_low sample 1; 2 values from 11 to 11
+- offset ff_cold_low mismatch: untrimmed_mv=0.1343..13.846(sigma 9.7), trim_code=9..16(sigma 4.95), residual_lsb=0.0313..0.2235(sigma 0.136), decisions=6..13(sigma 4.95)
+- row offset_trimmed, met on the schematic: 0.2235 LSB (at most 0.5) at ff_cold_low sample 2; 2 values from 0.0313 to 0.2235
+- row offset_untrimmed_spread, measured on the schematic: 9.695495 mV (no limit) at ff_cold_low, sigma of 2 samples
+- row offset_trim_code, measured on the schematic: 16 (no limit) at ff_cold_low sample 1; 2 values from 9 to 16
 
 comparator in place, ``offset`` at ``ff_hot_low``
 
-- offset ff_hot_low mismatch: untrimmed_mv=9.8435..11.011(sigma 0.826), trim_code=11, residual_lsb=0.0841..0.1376(sigma 0.0378), decisions=10..11(sigma 0.707)
-- row offset_trimmed, met on the schematic: 0.1376 LSB (at most 0.5) at ff_hot_low sample 2; 2 values from 0.0841 to 0.1376
-- row offset_untrimmed_spread, measured on the schematic: 0.8256179 mV (no limit) at ff_hot_low, sigma of 2 samples
-- row offset_trim_code, measured on the schematic: 11 (no limit) at ff_hot_low sample 1; 2 values from 11 to 11
+- offset ff_hot_low mismatch: untrimmed_mv=0.6714..14.816(sigma 10), trim_code=9..16(sigma 4.95), residual_lsb=0.0232..0.1562(sigma 0.094), decisions=6..9(sigma 2.12)
+- row offset_trimmed, met on the schematic: 0.1562 LSB (at most 0.5) at ff_hot_low sample 1; 2 values from 0.0232 to 0.1562
+- row offset_untrimmed_spread, measured on the schematic: 10.00203 mV (no limit) at ff_hot_low, sigma of 2 samples
+- row offset_trim_code, measured on the schematic: 16 (no limit) at ff_hot_low sample 1; 2 values from 9 to 16
 
 comparator in place, ``offset`` at ``ss_bcs``
 
-- offset ss_bcs mismatch: untrimmed_mv=8.9248..9.1012(sigma 0.125), trim_code=12, residual_lsb=0.102..0.1431(sigma 0.0291), decisions=8
-- row offset_trimmed, met on the schematic: 0.1431 LSB (at most 0.5) at ss_bcs sample 1; 2 values from 0.102 to 0.1431
-- row offset_untrimmed_spread, measured on the schematic: 0.1247336 mV (no limit) at ss_bcs, sigma of 2 samples
-- row offset_trim_code, measured on the schematic: 12 (no limit) at ss_bcs sample 1; 2 values from 12 to 12
+- offset ss_bcs mismatch: untrimmed_mv=-1.1105..13.532(sigma 10.4), trim_code=10..16(sigma 4.24), residual_lsb=0.1743..0.2584(sigma 0.0595), decisions=9
+- row offset_trimmed, met on the schematic: 0.2584 LSB (at most 0.5) at ss_bcs sample 1; 2 values from 0.1743 to 0.2584
+- row offset_untrimmed_spread, measured on the schematic: 10.35395 mV (no limit) at ss_bcs, sigma of 2 samples
+- row offset_trim_code, measured on the schematic: 16 (no limit) at ss_bcs sample 1; 2 values from 10 to 16
 
 comparator in place, ``offset`` at ``ff_wcs``
 
-- offset ff_wcs mismatch: untrimmed_mv=11.528..11.962(sigma 0.307), trim_code=11, residual_lsb=0.1193..0.1798(sigma 0.0428), decisions=9..10(sigma 0.707)
-- row offset_trimmed, met on the schematic: 0.1798 LSB (at most 0.5) at ff_wcs sample 1; 2 values from 0.1193 to 0.1798
-- row offset_untrimmed_spread, measured on the schematic: 0.3066015 mV (no limit) at ff_wcs, sigma of 2 samples
-- row offset_trim_code, measured on the schematic: 11 (no limit) at ff_wcs sample 1; 2 values from 11 to 11
+- offset ff_wcs mismatch: untrimmed_mv=1.447..15.176(sigma 9.71), trim_code=10..15(sigma 3.54), residual_lsb=0.0615..0.1642(sigma 0.0726), decisions=7..13(sigma 4.24)
+- row offset_trimmed, met on the schematic: 0.1642 LSB (at most 0.5) at ff_wcs sample 1; 2 values from 0.0615 to 0.1642
+- row offset_untrimmed_spread, measured on the schematic: 9.707869 mV (no limit) at ff_wcs, sigma of 2 samples
+- row offset_trim_code, measured on the schematic: 15 (no limit) at ff_wcs sample 1; 2 values from 10 to 15
 
 pwrsw, ``powerdown`` at ``ss_hot_low``
 
-- powerdown ss_hot_low: trim_code=11, idd_na=2.252, first_launch_delay_ns=1.198, first_code=128, second_launch_delay_ns=1.193, second_code=128, wake_error_lsb=0
-- row sleep_current, met on the schematic: 2.252 nA (at most 300) at ss_hot_low
-- row sleep_current_typical, measured on the schematic: 2.252 nA (no limit) at ss_hot_low
+- powerdown ss_hot_low: trim_code=12, idd_na=1.915, first_reset_release_ns=56.519, first_reset_peak_v=0.002, first_launch_delay_ns=0.492, first_code=128, second_reset_release_ns=57.029, second_reset_peak_v=0.0003, second_launch_delay_ns=0.499, second_code=128, wake_error_lsb=0
+- row sleep_current, met on the schematic: 1.915 nA (at most 300) at ss_hot_low
+- row sleep_current_typical, measured on the schematic: 1.915 nA (no limit) at ss_hot_low
 - row wake_up, met on the schematic: 0 LSB (at most 1) at ss_hot_low
 
 pwrsw, ``powerdown`` at ``ff_cold_low``
 
-- powerdown ff_cold_low: trim_code=11, idd_na=2.986, first_launch_delay_ns=0.769, first_code=128, second_launch_delay_ns=0.765, second_code=128, wake_error_lsb=0
-- row sleep_current, met on the schematic: 2.986 nA (at most 300) at ff_cold_low
-- row sleep_current_typical, measured on the schematic: 2.986 nA (no limit) at ff_cold_low
+- powerdown ff_cold_low: trim_code=11, idd_na=2.79, first_reset_release_ns=38.018, first_reset_peak_v=0.0016, first_launch_delay_ns=0.406, first_code=128, second_reset_release_ns=38.492, second_reset_peak_v=0.0003, second_launch_delay_ns=0.399, second_code=128, wake_error_lsb=0
+- row sleep_current, met on the schematic: 2.79 nA (at most 300) at ff_cold_low
+- row sleep_current_typical, measured on the schematic: 2.79 nA (no limit) at ff_cold_low
 - row wake_up, met on the schematic: 0 LSB (at most 1) at ff_cold_low
 
 pwrsw, ``powerdown`` at ``ff_hot_low``
 
-- powerdown ff_hot_low: trim_code=10, idd_na=59.961, first_launch_delay_ns=0.757, first_code=128, second_launch_delay_ns=0.752, second_code=128, wake_error_lsb=0
-- row sleep_current, met on the schematic: 59.961 nA (at most 300) at ff_hot_low
-- row sleep_current_typical, measured on the schematic: 59.961 nA (no limit) at ff_hot_low
+- powerdown ff_hot_low: trim_code=10, idd_na=58.412, first_reset_release_ns=35.999, first_reset_peak_v=0.0021, first_launch_delay_ns=0.406, first_code=128, second_reset_release_ns=36.3, second_reset_peak_v=0.0004, second_launch_delay_ns=0.399, second_code=128, wake_error_lsb=0
+- row sleep_current, met on the schematic: 58.412 nA (at most 300) at ff_hot_low
+- row sleep_current_typical, measured on the schematic: 58.412 nA (no limit) at ff_hot_low
 - row wake_up, met on the schematic: 0 LSB (at most 1) at ff_hot_low
 
 pwrsw, ``powerdown`` at ``ss_bcs``
 
-- powerdown ss_bcs: trim_code=11, idd_na=0.407, first_launch_delay_ns=1.214, first_code=128, second_launch_delay_ns=1.2, second_code=128, wake_error_lsb=0
-- row sleep_current, met on the schematic: 0.407 nA (at most 300) at ss_bcs
-- row sleep_current_typical, measured on the schematic: 0.407 nA (no limit) at ss_bcs
+- powerdown ss_bcs: trim_code=11, idd_na=0.216, first_reset_release_ns=37.062, first_reset_peak_v=0.0015, first_launch_delay_ns=0.484, first_code=128, second_reset_release_ns=38.593, second_reset_peak_v=0.0002, second_launch_delay_ns=0.467, second_code=128, wake_error_lsb=0
+- row sleep_current, met on the schematic: 0.216 nA (at most 300) at ss_bcs
+- row sleep_current_typical, measured on the schematic: 0.216 nA (no limit) at ss_bcs
 - row wake_up, met on the schematic: 0 LSB (at most 1) at ss_bcs
 
 pwrsw, ``powerdown`` at ``ff_wcs``
 
-- powerdown ff_wcs: the command of bench powerdown exited with 1: powerdown: /work/main/build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/powerdown_uic.sp: exit status 1; doAnalyses: TRAN:  Timestep too small; time = 6.94925e-06, timestep = 1.25e-21: trouble with node "vin"; tran simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/command.log
-- row sleep_current, not measured: 1 of 1 runs gave no value: at ff_wcs, the command of bench powerdown exited with 1: powerdown: /work/main/build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/powerdown_uic.sp: exit status 1; doAnalyses: TRAN:  Timestep too small; time = 6.94925e-06, timestep = 1.25e-21: trouble with node "vin"; tran simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/command.log
-- row sleep_current_typical, not measured: 1 of 1 runs gave no value: at ff_wcs, the command of bench powerdown exited with 1: powerdown: /work/main/build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/powerdown_uic.sp: exit status 1; doAnalyses: TRAN:  Timestep too small; time = 6.94925e-06, timestep = 1.25e-21: trouble with node "vin"; tran simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/command.log
-- row wake_up, not measured: 1 of 1 runs gave no value: at ff_wcs, the command of bench powerdown exited with 1: powerdown: /work/main/build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/powerdown_uic.sp: exit status 1; doAnalyses: TRAN:  Timestep too small; time = 6.94925e-06, timestep = 1.25e-21: trouble with node "vin"; tran simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/powerdown_ff_wcs/spec/powerdown/ff_wcs/command.log
+- powerdown ff_wcs: trim_code=11, idd_na=68.377, first_reset_release_ns=61.971, first_reset_peak_v=0.0047, first_launch_delay_ns=0.387, first_code=128, second_reset_release_ns=62.19, second_reset_peak_v=0.0047, second_launch_delay_ns=0.372, second_code=128, wake_error_lsb=0
+- row sleep_current, met on the schematic: 68.377 nA (at most 300) at ff_wcs
+- row sleep_current_typical, measured on the schematic: 68.377 nA (no limit) at ff_wcs
+- row wake_up, met on the schematic: 0 LSB (at most 1) at ff_wcs
