@@ -70,15 +70,11 @@ def main():
     errors = []
     for label, release, edge in (("first", FIRST_RELEASE, first_edge), ("second", second_release, second_edge)):
         # reset hold: rst_n low from the release until the hold lets it rise
-        released = measure.first_rise(times, reset, vdd / 2, release)
-        held = [value for time, value in zip(times, reset) if release <= time <= released - RISE_MARGIN]
-        if not held:
-            raise measure.MeasureError(f"rst_n rose within {RISE_MARGIN * 1e9:.0f} ns of the {label} release")
+        released, peak = measure.held_peak(times, reset, vdd / 2, release, RISE_MARGIN)
         print(f"{label}_reset_release_ns = {(released - release) * 1e9:.3f}")
-        print(f"{label}_reset_peak_v = {max(held):.4f}")
-        if max(held) > RESET_LOW * vdd:
-            print(f"powerdown: rst_n rose to {max(held):.3f} V before the {label} reset release",
-                  file=sys.stderr)
+        print(f"{label}_reset_peak_v = {peak:.4f}")
+        if peak > RESET_LOW * vdd:
+            print(f"powerdown: rst_n rose to {peak:.3f} V before the {label} reset release", file=sys.stderr)
             return
 
         began = measure.first_rise(times, track, vdd / 2, edge - PERIOD / 2)

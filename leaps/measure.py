@@ -128,3 +128,16 @@ def first_rise(times, values, threshold, after):
         if times[k] > after and values[k - 1] < threshold <= values[k]:
             return times[k]
     raise MeasureError(f"no rise through {threshold:.3f} V after {after * 1e6:.3f} us")
+
+
+def held_peak(times, values, threshold, after, margin):
+    """Time of the first rise through threshold after a time, and the peak before it.
+
+    The peak is taken from after until margin before the rise, so the edge
+    itself is left out.
+    """
+    released = first_rise(times, values, threshold, after)
+    held = [_finite("value", value) for time, value in zip(times, values) if after <= time <= released - margin]
+    if not held:
+        raise MeasureError(f"no samples between {after * 1e6:.3f} us and {margin * 1e9:.1f} ns before the rise")
+    return released, max(held)

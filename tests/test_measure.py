@@ -95,6 +95,23 @@ def test_first_rise():
         measure.first_rise(times, values, 0.6, 4)
 
 
+def test_held_peak():
+    times = [0, 1, 2, 3, 4, 5, 6]
+    values = [0.0, 0.05, 0.02, 0.3, 0.1, 1.0, 1.2]
+    assert measure.held_peak(times, values, 0.6, 0, 0.5) == (5, 0.3)
+    # the glitch at 3 is left out once the window ends before it
+    assert measure.held_peak(times, values, 0.6, 0, 2.5) == (5, 0.05)
+    assert measure.held_peak(times, [0.0, 0.3, 0.05, 0.02, 0.1, 1.0, 1.2], 0.6, 0, 0.5) == (5, 0.3)
+    # a peak is never taken after the rise
+    assert measure.held_peak(times, values, 0.6, 1, 0.5)[1] == 0.3
+    with pytest.raises(MeasureError):
+        measure.held_peak(times, values, 0.6, 4.8, 0.5)
+    with pytest.raises(MeasureError):
+        measure.held_peak(times, [0.0, float("nan"), 0.0, 0.0, 0.0, 1.0, 1.0], 0.6, 0, 0.5)
+    with pytest.raises(MeasureError):
+        measure.held_peak(times, [0.0] * 7, 0.6, 0, 0.5)
+
+
 def test_weight_errors():
     ideal = {name: weight * 6.3e-15 for name, weight in SEARCH_WEIGHTS.items()}
     assert worst_weight_error_lsb(ideal) == pytest.approx(0, abs=1e-9)
