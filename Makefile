@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/leaps.toml
 
-.PHONY: all rtl cdac-check layout test convert signoff crossings noise clean
+.PHONY: all rtl cdac-check layout test convert signoff crossings model-records noise flow logic plots clean
 
 all: rtl cdac-check layout
 
@@ -35,8 +35,26 @@ rules:
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
+# full-code linearity and a long spectrum on the model, run outside ci; the results are committed
+model-records: all
+	$(PYTHON) scripts/model_records.py
+
 noise:
 	$(PYTHON) scripts/comparator_noise.py
+
+# the logic through the stock OpenROAD flow, by hand; signoff runs the same
+# script as the bench flow
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+# the datasheet's curves, from a whole signoff run of leaps and the model records
+SPEC ?= build/signoff/leaps/spec
+plots:
+	$(PYTHON) scripts/plots.py --spec $(SPEC) --run "$(RUN)" --records-run "$(RECORDS_RUN)"
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search in place, then the eight bench levels on the whole macro."""
+"""Trim search in place, then the eight bench levels on the whole macro and on the model."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
-from leaps.frontend import FrontEnd, conversions
+from leaps.frontend import TRIM_MIDDLE, FrontEnd, conversions
+from leaps.model import Model, block_parameters
 from leaps.spice import bench_main, Corner, work_folder
 
 
@@ -41,6 +42,17 @@ def main():
         print(f"level{index}_code = {code}")
         print(f"level{index}_error_lsb = {measure.code_error_lsb(vin, vdd, code):.4f}")
     print(f"error_lsb = {measure.worst_code_error_lsb(levels, vdd, codes):.4f}")
+
+    # the model, with the array and comparator of this corner
+    if TRIM_MIDDLE not in result.offsets:
+        raise measure.MeasureError(f"the trim search did not measure code {TRIM_MIDDLE}")
+    parameters = block_parameters(corner, folder / "model", result.offsets[TRIM_MIDDLE])
+    model_codes = Model(folder / "model").convert(parameters, levels, trim, "levels")
+    print(f"model_offset_mv = {parameters.offset * 1e3:.4f}")
+    print(f"model_sigma_uv = {parameters.sigma * 1e6:.2f}")
+    for index, code in enumerate(model_codes):
+        print(f"model_level{index}_code = {code}")
+    print(f"model_error_lsb = {max(abs(a - b) for a, b in zip(model_codes, codes))}")
 
 
 if __name__ == "__main__":

@@ -1,27 +1,22 @@
-"""Group capacitances of the array and their weight errors."""
+"""Group capacitances of the array, from the cdac bench deck."""
 
-from .measure import CODES, MeasureError
+from .spice import ROOT, run_deck
 
-SEARCH_WEIGHTS = {"b8": 128, "b7": 64, "b6": 32, "b5": 16, "b4": 8, "b3": 4, "b2": 2, "b1": 1, "b0": 1}
-TRIM_WEIGHTS = {"t4": 8, "t3": 4, "t2": 2, "t1": 1, "t0": 0.5}
+SEARCH_GROUPS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
+TRIM_GROUPS = ["t4", "t3", "t2", "t1", "t0"]
+DECK = ROOT / "benches" / "cdac.sp"
 
 
-def weight_errors_lsb(capacitance):
-    """Each search group's error in LSB against its share of the search array.
+def group_capacitances(corner, folder):
+    """Each group's capacitance and top's parasitic to vss, in farads, at a corner and sample.
 
-    The search array (b8 to b0) spans 256 LSB, so group k ideally holds
-    weight / 256 of it.
+    The deck is the cdac bench's own. signoff supplies models and cells to a
+    deck bench, so they are included here after its title.
     """
-    missing = [name for name in SEARCH_WEIGHTS if name not in capacitance]
-    if missing:
-        raise MeasureError(f"no capacitance for {', '.join(missing)}")
-    total = sum(capacitance[name] for name in SEARCH_WEIGHTS)
-    if total <= 0:
-        raise MeasureError(f"search array totals {total} F")
-    return {name: capacitance[name] / total * CODES - weight
-            for name, weight in SEARCH_WEIGHTS.items()}
-
-
-def worst_weight_error_lsb(capacitance):
-    errors = weight_errors_lsb(capacitance)
-    return max(abs(value) for value in errors.values())
+    title, _, body = DECK.read_text().partition("\n")
+    text = "\n".join([title, f".include {corner.header}", f".include {corner.netlist}", body])
+    groups = SEARCH_GROUPS + TRIM_GROUPS
+    names = [f"c_{name}_ff" for name in groups] + ["c_top_parasitic_ff"]
+    values = run_deck(folder, "cdac", text, names)
+    capacitance = {name: values[f"c_{name}_ff"] * 1e-15 for name in groups}
+    return capacitance, values["c_top_parasitic_ff"] * 1e-15

@@ -5,7 +5,7 @@ by a timed sequence through kit buffers on vddl, so a run stops after the msb
 decision. Whole conversions run the RTL under d_cosim.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import measure, search
 from .spice import COSIM_LOGIC, TOP_LEVEL, SimulationError, kit_cells, nodesets, run_deck, run_log
@@ -59,10 +59,8 @@ class Sequence:
     """Timing of a front-end run, counted in clock rises from the first track edge."""
     vdd: float
     code: int = 0b1000_0000
-    sample_end: float = None
     compare_cycles: tuple = (3,)
     stop_cycle: float = 4.0
-    reads: dict = field(default_factory=dict)
     origin: float = START_TIME
 
     def rise(self, cycle):
@@ -77,16 +75,15 @@ class Sequence:
         """sar_ctrl replaced by bench sources and kit buffers on vddl."""
         vdd = self.vdd
         stop = self.stop
-        sample_end = self.sample_end if self.sample_end is not None else stop
         lines = [
             ".subckt sar_ctrl clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0",
             "+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl vss",
             f"vtrack track_s vss {pwl(pulse_points(vdd, [(self.rise(0), self.rise(3))], stop))}",
-            f"vsample sample_s vss {pwl(pulse_points(vdd, [(self.rise(2), sample_end)], stop))}",
+            f"vsample sample_s vss {pwl(pulse_points(vdd, [(self.rise(2), stop)], stop))}",
         ]
         windows = [(self.rise(c) + PERIOD / 2, self.rise(c + 1)) for c in self.compare_cycles]
         lines.append(f"vckc ckc_s vss {pwl(pulse_points(vdd, windows, stop))}")
-        steps = self.code if isinstance(self.code, list) else [(self.rise(2), self.code)]
+        steps = [(self.rise(2), self.code)]
         for bit, name in enumerate(D_BITS):
             lines.append(f"v{name} {name}_s vss {pwl(step_points(vdd, steps, 7 - bit, stop))}")
         for name in ["track", "sample", "ckc"] + D_BITS:
@@ -105,10 +102,7 @@ def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vi
     lines.append("rsource vin_src vin 1k")
     lines.append("cpad vin 0 10p")
     for bit in range(5):
-        if isinstance(trim, list):
-            lines.append(f"vtrim{bit} trim{bit}_s 0 {pwl(step_points(vdd, trim, bit, trim[-1][0] + 1e-6))}")
-        else:
-            lines.append(f"vtrim{bit} trim{bit}_s 0 {vdd if (trim >> bit) & 1 else 0.0}")
+        lines.append(f"vtrim{bit} trim{bit}_s 0 {vdd if (trim >> bit) & 1 else 0.0}")
         lines.append(f"xtrim{bit} trim{bit} trim{bit}_s vbench 0 sg13g2_buf_1")
     pd = pwl(pd_points) if pd_points else "0"
     lines.append(f"vpd pd_s 0 {pd}")
@@ -270,17 +264,3 @@ def conversions(corner, folder, levels, trim, tag):
     values = run_deck(folder / tag, "conversion", text, names)
     return [measure.bits_to_code([measure.logic_level(values[f"{name}_{k}"], vdd) for name in DOUT])
             for k in range(len(levels))]
-
-
-def top_samples(corner, folder, tag, sequence, vin, trim, reads, options=None):
-    """Run the front end with the stand-in sequence and read top at the given times."""
-    prints = []
-    for name, time in reads.items():
-        prints += measure_at(name, "xdut.top", time)
-    body = pin_drivers(corner.vdd, trim, vin_source=f"vin vin_src 0 {vin:.9g}")
-    if options:
-        body += f"\n.option {options}"
-    text = deck("leaps front-end top plate", corner, body,
-                sequence.stand_in(), ["v(xdut.top)"],
-                f"tran 1n {sequence.stop:.6g} 0 20n", prints)
-    return run_deck(folder / tag, tag, text, list(reads))

@@ -105,15 +105,6 @@ def average_current_na(times, supply_current, start, stop):
     return integrate(times, supply_current, start, stop) / (stop - start) * 1e9
 
 
-def largest_step(values):
-    """Largest absolute difference between neighbours."""
-    if len(values) < 2:
-        raise MeasureError("need at least two values for a step")
-    for value in values:
-        _finite("step value", value)
-    return max(abs(b - a) for a, b in zip(values, values[1:]))
-
-
 def nearest_to_zero(values):
     """The entry of smallest magnitude, as (index, value)."""
     if not values:

@@ -34,15 +34,17 @@ class Corner:
     header: Path
     netlist: Path
     seed: int
+    temperature: float = 27.0
 
     @classmethod
     def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER",
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
                                    "SIGNOFF_NETLIST") if key not in os.environ]
         if missing:
             raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
         return cls(name=os.environ["SIGNOFF_CORNER"],
                    vdd=float(os.environ["SIGNOFF_VDD"]),
+                   temperature=float(os.environ["SIGNOFF_TEMP"]),
                    header=Path(os.environ["SIGNOFF_HEADER"]),
                    netlist=Path(os.environ["SIGNOFF_NETLIST"]),
                    seed=int(os.environ.get("SIGNOFF_SEED") or 0))
@@ -173,7 +175,7 @@ def parse_values(log, expect, source="ngspice", returncode=0):
     """Values printed as 'name = number', checked for every expected name."""
     problems = [line.strip() for line in log.splitlines()
                 if any(word in line.lower() for word in FAILURES)
-                and "warning" not in line.lower()]
+                and "warning" not in line.lower() and not VALUE_LINE.match(line)]
     if returncode != 0:
         problems.insert(0, f"exit status {returncode}")
     if problems:

@@ -98,12 +98,13 @@ module sar_ctrl (
     );
 
     // output drivers
-    // ckc is masked by rst_n because the gate latch holds its last value
-    // while clk stays low
+    // ckc is masked until ready. the gate latch has no reset: it comes up
+    // unknown and holds its last value while clk stays low, so rst_n alone
+    // would leave ckc unknown after a release with clk stopped
     logic [20:0] core_out;
     logic [20:0] pin_out;
 
-    assign core_out = {launch, sample_q, gated_clk && rst_n, code, result, done_q, ready_q};
+    assign core_out = {launch, sample_q, gated_clk && ready_q, code, result, done_q, ready_q};
     assign {track, sample, ckc, d, dout, done, ready} = pin_out;
 
     sg13g2_buf_2 output_buffer [20:0] (

@@ -1,7 +1,6 @@
 import pytest
 
 from leaps import measure
-from leaps.cdac import SEARCH_WEIGHTS, weight_errors_lsb, worst_weight_error_lsb
 from leaps.measure import MeasureError
 from leaps.spice import SimulationError, parse_values, read_wrdata
 
@@ -75,13 +74,9 @@ def test_sleep_window_average():
         measure.integrate([0], [1], 0, 1)
 
 
-def test_trim_step_and_nearest():
-    assert measure.largest_step([0, 2.3, 4.6, 7.9]) == pytest.approx(3.3)
-    assert measure.largest_step([7.9, 4.6, 2.3, 0]) == pytest.approx(3.3)
+def test_nearest_to_zero():
     assert measure.nearest_to_zero([-0.5, 1.8]) == (0, -0.5)
     assert measure.nearest_to_zero([1.8, -0.5]) == (1, -0.5)
-    with pytest.raises(MeasureError):
-        measure.largest_step([1.0])
     with pytest.raises(MeasureError):
         measure.nearest_to_zero([])
 
@@ -112,18 +107,6 @@ def test_held_peak():
         measure.held_peak(times, [0.0] * 7, 0.6, 0, 0.5)
 
 
-def test_weight_errors():
-    ideal = {name: weight * 6.3e-15 for name, weight in SEARCH_WEIGHTS.items()}
-    assert worst_weight_error_lsb(ideal) == pytest.approx(0, abs=1e-9)
-    short = dict(ideal, b8=127 * 6.3e-15)
-    errors = weight_errors_lsb(short)
-    assert errors["b8"] == pytest.approx(127 * 256 / 255 - 128)
-    assert errors["b1"] > 0
-    assert worst_weight_error_lsb(short) == pytest.approx(abs(errors["b8"]))
-    with pytest.raises(MeasureError):
-        weight_errors_lsb({"b8": 1e-12})
-
-
 def test_parse_values():
     log = "td = 1.5e-9\nenergy_pj = 12.5\nnoise line\n"
     assert parse_values(log, ["energy_pj"]) == {"energy_pj": 12.5}
@@ -135,6 +118,10 @@ def test_parse_values():
         parse_values("dec = 1\n", ["dec"], returncode=1)
     with pytest.raises(SimulationError):
         parse_values("", ["dec"])
+    # a figure named error is a value, not an error message
+    assert parse_values("weight_error_lsb = 0.07\n", ["weight_error_lsb"]) == {"weight_error_lsb": 0.07}
+    with pytest.raises(SimulationError, match="Error"):
+        parse_values("Error: no such vector\nweight_error_lsb = 0.07\n", ["weight_error_lsb"])
 
 
 def test_read_wrdata(tmp_path):
