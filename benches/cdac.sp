@@ -1,11 +1,11 @@
 leaps cdac group capacitances
 
 * parameters
-.param window=20n ramp=5n step=1
+.param window=20n ramp=5n step={vdd}
 .param stop={16*window}
 
 * sources
-* each plate ramps by 1 V in a window of its own while top is held at 0 V,
+* each plate ramps by vdd in a window of its own while top is held at 0 V,
 * and the last window lifts top itself to find its parasitic to vss
 vb8 b8 0 pwl(0 0 {0.5*window} 0 {0.5*window+ramp} {step} {stop} {step})
 vb7 b7 0 pwl(0 0 {1.5*window} 0 {1.5*window+ramp} {step} {stop} {step})

@@ -46,7 +46,9 @@ def main():
              "",
              f"Made by ``make model-records`` (scripts/model_records.py) on revision {revision}, "
              f"with the run folders in {args.folder.relative_to(ROOT)}. Both benches take the group "
-             "capacitances of the extracted cdac and the comparator noise estimate of each corner.",
+             "capacitances of the extracted cdac and the comparator noise estimate of each corner. "
+             "signoff writes 'on the schematic' because the comparator and the blocks around "
+             "the array are schematics.",
              "",
              f"Full-code linearity, benches/linearity.py with {STEPS_PER_CODE} ramp steps a code at "
              f"{', '.join(CORNERS)}:",
