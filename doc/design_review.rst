@@ -19,7 +19,7 @@ Findings
      - high
      - Offset taken on the comparator alone, with an ideal capacitor on TOP. In place the array sits behind driver resistance, and kickback and the refsw pedestal move the threshold by several LSB.
      - The offset is always taken in place on the whole front end, as the input level at which the MSB decision flips. Drivers have equal pull-up and pull-down strength (pMOS 3.2 times the nMOS width).
-     - convert (trim found in place), offset: built. model_agreement: not yet.
+     - convert (trim found in place, and model_agreement against the model fed by that offset), offset: built.
    * - R2
      - high
      - A trim on the integration nodes scales with Id/gm, so no fixed step meets 3 mV at ff_hot and the range at ss_cold.
@@ -54,12 +54,12 @@ Findings
      - medium
      - VDD ramping with PD low powers the flip-flops up at random, and the sequencer may hang outside states 0 to 11.
      - PD must be high while VDD ramps (datasheet). Every counter state outside 0 to 11 returns to idle at the next edge.
-     - powerdown (starts from a VDD ramp with PD high, the logic as RTL reset by pwrsw's rst_n): built. logic bench: not yet.
+     - powerdown (starts from a VDD ramp with PD high, the logic as RTL reset by pwrsw's rst_n), logic bench (every counter and launch state forced, each back to idle): built.
    * - R9
      - medium
      - START fed several flip-flops, so an edge near CLK could start the counter without TRACK.
      - START is read by the launch flip-flop alone. It holds itself through cycles 0 to 2 and drives TRACK.
-     - logic bench with random START phase: not yet.
+     - logic bench (400 START events at random phases, short pulses across and between edges): built.
    * - R10
      - high
      - A whole conversion with the kit-cell logic costs minutes of CPU, so the benches cannot all run it.
@@ -69,7 +69,7 @@ Findings
      - medium
      - The planted MSB fault would rerun the whole conversion at three corners.
      - The cdac bench prints the group capacitances and a weight_error_lsb row of the project's own.
-     - cdac_weight: built. msb_short: built, caught by cdac_weight.
+     - cdac_weight: built. msb_short: built, caught by cdac_weight and by the model's model_dnl row.
    * - R12
      - low
      - VDDL had no decoupling for the clock edges of about 25 flip-flops.
@@ -119,7 +119,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
      - medium
      - The leak bench's droop of 0.14 to 0.24 mV over nine cycles was reltol times TOP, larger at ss_cold than at ff_hot.
      - The leak run sets reltol to 1e-6 and vntol to 1 nV for itself, which resolves TOP to about 2 uV (0.0005 LSB). An rshunt set for every run once drooped TOP by 0.39 LSB through the internal node of every unit capacitor, and was dropped (doc/failures/shunt-on-top.rst).
-     - leak (top_plate_leakage) at ff_hot, both supply ends, on the extracted cdac and refsw. The cb_tenth fault does not move it past 0.25 LSB (0.023 LSB with Cb at 1.5 pF, 0.025 LSB at 3 pF, the well still boosts above TOP), so that fault stands in signoff/pending as a listed miss.
+     - leak (top_plate_leakage) at ff_hot, both supply ends, on the extracted cdac and refsw. The cb_tenth fault does not move it past 0.25 LSB (0.023 LSB with Cb at 1.5 pF, 0.025 LSB at 3 pF, the well still boosts above TOP), so that fault stands in signoff/pending as a listed miss. The same patch is caught by device_stress (fault cb_tenth_stress): the switch's drain junction is forward-biased by 0.5 V with TOP at its peak, at every corner.
    * - L3
      - high
      - powerdown at ss_cold stopped with 'timestep too small' at the first PD release, so wake_up had no value there.
@@ -145,6 +145,11 @@ A second review read the landed netlists and benches, ran probe decks cut from t
      - Stress at ss_cold, 1.3 V: the b8 driver's predriver pMOS saw 1.567 V from drain to source and 0.267 V of junction forward bias, as its stack node was kicked above VDD.
      - The predriver stack has enb on the supply side, so its node sits near ground while the driver is disabled. The TGs turn on over some 10 ns, so M1 holds TOP after a full-scale input change, and refsw lets its well down more slowly, so gate_b follows it. Two pull-downs in refsw grew from 0.3 to 1 um after bottom_high and precharge_b were seen 0.23 to 0.29 V under ground. That left 0.06 to 0.08 V, a junction forward bias in refsw as its well was let down. Cb then went from 1.5 to 3 pF, because the gate shifter's fight at SAMPLE's fall takes a fixed charge from the well (doc/failures/well-let-down.rst), and bottom_high and precharge_b got 10 fF each; the least margin was then 0.091 V at tt, a plate dragged under ground by TOP's edge when b8 falls. The b8 driver is now half as wide (doc/failures/plate-kick.rst), and the least margin is 0.105 V (ss_cold) to 0.122 V (tt, ff_hot) in signoff sim runs on the extracted cells.
      - stress at every corner, aimed at 0.1 V of margin.
+   * - L8
+     - low
+     - The reset test released rst_n with CLK held low. CKC stayed unknown until CLK first rose, because the kit's clock-gate latch has no reset and the mask by rst_n let its power-up value through.
+     - CKC is masked by READY, which the reset clears and which rises only after the latch has been written (doc/failures/ckc-unknown-after-release.rst).
+     - logic_reset (the check right after the release, before CLK runs), logic bench.
 
 Comparator noise
 ----------------
@@ -180,7 +185,7 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision 334e901 (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores (a load of up to 17), so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
+One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision fda6be4 (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 
 .. list-table::
    :header-rows: 1
@@ -189,25 +194,31 @@ One thread per ngspice run, on this machine (8 cores). The bench rows are the wa
      - Seconds, all runs
      - Longest run
    * - offset (40 mismatch samples, ss_cold and ff_hot)
-     - 2,578
-     - 103 s
+     - 2,298
+     - 93 s
+   * - sndr (20 mismatch samples at tt, trim search, cdac deck, noise estimate and 10,000 conversions of the model)
+     - 1,325
+     - 104 s
    * - powerdown (3 corners, trim search and the 10 ns run with the RTL)
-     - 1,075
-     - 366 s
-   * - convert (3 corners, trim search and eight conversions)
-     - 1,009
-     - 345 s
+     - 1,167
+     - 392 s
+   * - convert (3 corners, trim search, eight conversions and the model)
+     - 1,122
+     - 382 s
    * - energy (tt, 1 ns step, kit-cell logic)
-     - 691
-     - 691 s
+     - 679
+     - 679 s
    * - stress (3 corners at 1.3 V)
-     - 551
-     - 294 s
-   * - trim, leak, cdac
-     - 113
-     - 29 s
-   * - whole ``.ci/run`` (tests, layout, rules, three configurations), /usr/bin/time
-     - 6,120 (102 CPU-minutes)
-     - 13 min 56 s of wall time
+     - 562
+     - 301 s
+   * - flow (OpenROAD on 2 cores, once)
+     - 102
+     - 102 s
+   * - leak, trim, cdac, linearity, logic
+     - 171
+     - 56 s
+   * - whole ``.ci/run`` (tests, layout, rules, three configurations with their faults), /usr/bin/time
+     - 6,786 (113 CPU-minutes)
+     - 17 min 24 s of wall time
 
-No run needed a retry. On a machine with 2 cores the same 102 CPU-minutes take at least 51 minutes of wall time, inside the 120 minutes that CI allows. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.
+No run needed a retry. On a machine with 2 cores the same 113 CPU-minutes take at least 57 minutes of wall time, inside the 120 minutes that CI allows. The cb_tenth_stress fault, added after that run, reruns stress at three corners, some 9 CPU-minutes more. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.

@@ -62,11 +62,11 @@ def code_error(spec, run):
         levels = ideal_levels(vdd)
         shares = [100 * level / vdd for level in levels]
         # signed distance from each level to the middle of the bin of its code
-        for prefix, marker, label in (("", "o", "transistors"), ("model_", "x", "model")):
+        for prefix, marker, shift, label in (("", "o", 0.0, "transistors"), ("model_", "x", 0.4, "model")):
             codes = [values[f"{prefix}level{k}_code"] for k in range(len(levels))]
             errors = [code + 0.5 - level / vdd * CODES for code, level in zip(codes, levels)]
-            axes.plot([share + (index - 1) * 0.8 for share in shares], errors, marker, color=f"C{index}",
-                      label=f"{corner}, {label}", fillstyle="none" if prefix else "full")
+            axes.plot([share + (index - 1) * 1.2 + shift for share in shares], errors, marker,
+                      color=f"C{index}", label=f"{corner}, {label}")
     for bound in (-1.5, 1.5):
         axes.axhline(bound, color="0.5", linestyle="--", linewidth=0.8)
     axes.axhline(0, color="0.8", linewidth=0.8)

@@ -1,0 +1,411 @@
+LEAPS 8-bit SAR ADC macro
+=========================
+
+LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply, which is also the conversion reference, and takes twelve cycles of a 1.2 MHz clock for each conversion. It draws 27.4 pJ a conversion at the typical corner and 1.2 V, and 68 nA while powered down at the fast corner, 1.3 V and 85 C.
+
+The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch (refsw) holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the binary search. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD. A 5-bit capacitive trim on TOP, set from pins, cancels the comparator's offset in steps of at most 3 mV. The control logic runs on a supply (VDDL) that is switched off in power-down.
+
+Block diagram
+-------------
+
+::
+
+                                                                   VDD (reference)
+                                                                        |
+ VIN --[bpswitch: 9 TG + 8 drivers + 5 trim]--B[8:0],T[4:0]--[cdac: 256 + trim]--TOP--[comparator]--DEC--+
+          ^ TRACK, SAMPLE, D[7:0], TRIM[4:0]                      |       StrongARM, HV pair       |
+          |                                      [refsw: HV pMOS + pump]           ^ CKC           |
+          |                                               ^ SAMPLE                 |               |
+          +-----------------[sar_ctrl: sg13g2 cells on VDDL]-----------------------+---------------+
+ CLK, START ---------------------^      |  DOUT[7:0], DONE, READY
+ PD --[pwrsw: HV header VDD->VDDL, VDDL decap, reset hold, HV clamps on every control and output]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - cdac
+     - 256 unit cap_cmim capacitors in binary groups b8 (128 units) to b1, a terminating unit b0 and trim groups t4 to t0 (8, 4, 2, 1 and 0.5 units), in common centroid inside a ring of dummies over a grounded Metal4 shield
+   * - refsw
+     - the sg13_hv pMOS switch M1 that holds TOP at VDD while tracking, its charge pump with the bootstrap capacitor Cb (3 pF) and its own n-well
+   * - bpswitch
+     - transmission gates from VIN to the nine search groups, inverter drivers of the bottom plates and the trim plates
+   * - comparator
+     - StrongARM latch against VDD with an sg13_hv input pair, clocked by CKC, with an SR latch that holds DEC
+   * - sar_ctrl
+     - sequencer, SAR register, result register, READY synchroniser and the comparator clock gate, in sg13g2 standard cells on VDDL
+   * - pwrsw
+     - sg13_hv header from VDD to VDDL, about 10 pF of decoupling on VDDL, the reset hold and sg13_hv clamps that hold every control and output low in power-down
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.1 to 1.3 V, also the conversion reference
+   * - VSS
+     - ground
+     -
+   * - VIN
+     - analog input
+     - 0 to VDD, tracked in cycles 0 and 1 and sampled at rise 2
+   * - CLK
+     - input
+     - 1.2 MHz, 40 to 60% duty cycle
+   * - START
+     - input
+     - level; a conversion begins at the first rising CLK edge with START and READY high and no conversion running
+   * - PD
+     - input
+     - power-down and reset, active high
+   * - TRIM[4:0]
+     - input
+     - comparator offset trim code, static; 16 is the middle
+   * - DOUT[7:0]
+     - output
+     - last result, held until the next DONE
+   * - DONE
+     - output
+     - high for one cycle when DOUT changes
+   * - READY
+     - output
+     - high once the wake-up sequence has ended
+
+Every digital input drives CMOS gates and must be driven to a rail. The outputs are driven from VDDL through kit buffers and are clamped low while PD is high.
+
+Transfer function
+-----------------
+
+The code is floor(256 VIN / VDD), so the transitions fall at whole LSBs of VDD/256 (4.69 mV at 1.2 V). The terminating unit b0 stays at VSS during the search, which places the transitions there. VIN below one LSB gives code 0, and VIN above 255 LSB gives code 255.
+
+Conversion sequence
+-------------------
+
+One conversion takes twelve rising CLK edges (10 us at 1.2 MHz). START held high gives back-to-back conversions at 100 kS/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Edge
+     - Action
+   * - 0, 1
+     - rise 0
+     - TRACK: the transmission gates connect VIN to the nine search groups, the trim plates sit at code 16 and refsw holds TOP at VDD
+   * - 2
+     - rise 2
+     - SAMPLE: refsw turns M1 off within 6 to 14 ns and its pump lifts the gate and well. The transmission gates open 11 to 17 ns after SAMPLE, so the bottom plates float with the sample. About 250 ns after SAMPLE (240 to 270 ns over corners) the drivers take the first trial code 1000_0000, and the trim plates go to TRIM[4:0]
+   * - 3
+     - rise 3
+     - TRACK falls
+   * - 3 to 10
+     - fall
+     - the comparator evaluates while CKC is high in the low half of CLK, and its SR latch holds DEC
+   * - 4 to 11
+     - rise
+     - the SAR register takes DEC and sets the next trial bit
+   * - 11
+     - rise 11
+     - DOUT takes the result and DONE rises for one cycle. The bottom plates keep the final code, SAMPLE falls, and refsw turns on and lets its well down 160 to 440 ns later
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Shown by
+   * - CLK frequency
+     - 1.2 MHz
+     - every bench
+   * - CLK duty cycle
+     - 40 to 60%
+     - flow/sar_ctrl.sdc budgets both halves for it
+   * - VIN hold after the rising CLK edge that starts cycle 2
+     - at least 20 ns
+     - stress steps VIN full scale 20 ns after rise 2, at every corner
+   * - START setup before a rising CLK edge
+     - at least 20 ns
+     - powerdown raises START 20 ns before the edge that must start the conversion, at every corner
+   * - START hold after a rising CLK edge
+     - 0 ns
+     - hold slack of the routed logic at the fast corner (flow)
+   * - DOUT valid
+     - from DONE rising until the next DONE
+     - logic bench
+   * - PD width
+     - at least 1 us
+     - powerdown
+   * - START after PD falls
+     - at least 2 us
+     - wake_up row
+   * - VDD ramp
+     - PD must be high while VDD ramps and until VDD has settled
+     - powerdown starts from a 1 us VDD ramp with PD high
+
+Power-down and wake-up
+----------------------
+
+PD high turns off the sg13_hv header that supplies the logic, asserts the logic reset within about 80 ns through the reset hold, and clamps every control and output low. All controls low is the sleep state of every block: refsw is on with its well and Cb precharged to VDD, the transmission gates are off, the bottom plates are at VSS and the comparator is in reset. The analog blocks stay on VDD, with minimum-width LV devices wherever they are off in sleep, so the sleep current is set by leakage.
+
+PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 38 ns (ff_hot) to 61 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up.
+
+Offset trim
+-----------
+
+TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units), which sample at code 16 and move to TRIM[4:0] with the first trial code. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Code 16 is the untrimmed comparator. Over 20 mismatch samples the codes found were 9 to 17 at ss_cold and 8 to 15 at ff_hot, and the residual after trim was at most 0.31 LSB. The nominal sample's code moved from 11 at tt to 12 at ss_cold and 10 at ff_hot, half an LSB a step, so a code found at one supply and temperature can leave up to about one LSB of offset at the ends of the range. Where that matters the search is run again after a change of supply or temperature.
+
+Characteristics
+---------------
+
+The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives) and ff_hot (ff, 1.3 V, 85 C, bcs passives). Every figure comes from ``signoff run signoff/leaps.toml`` in the clean-clone ``.ci/run`` of revision fda6be4, except the long records, which come from ``make model-records`` on the same revision (model/records.rst).
+
+In the source column, "macro" means transistors of the whole macro with cdac and refsw extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads, and "model" means the real-number model fed by the same corner's extracted cdac, in-place trim search and comparator noise estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - conversion: largest code error over eight levels from 3 to 97% of VDD, after trim (conversion_typical at tt)
+     - at most 1 LSB
+     - 0.0571
+     - 0.32
+     - 0.0571
+     - macro
+   * - model_agreement: largest code difference, model against transistors, same eight levels
+     - at most 1 LSB
+     - 1
+     - 1
+     - 1
+     - model and macro
+   * - energy per conversion from VDD, input source excluded
+     - at most 50 pJ
+     - 27.39 pJ
+     -
+     -
+     - macro, logic as sg13g2 cells
+   * - sleep_current, PD high
+     - at most 300 nA at ff_hot
+     - 2.169 nA (reported)
+     -
+     - 67.68 nA
+     - macro
+   * - wake_up: code error of a conversion started 2 us after PD falls
+     - at most 1 LSB
+     - 0
+     - 0
+     - 0
+     - macro
+   * - top_plate_leakage: TOP held at 1.5 VDD for one search, at 1.1 V and 1.3 V
+     - at most 0.25 LSB
+     -
+     -
+     - 0.0305 and 0.0301
+     - macro
+   * - device_stress: least margin to a rating at 1.3 V
+     - at least 0 V
+     - 0.1217 V
+     - 0.1048 V
+     - 0.1219 V
+     - macro
+   * - offset_trimmed: largest residual over 20 mismatch samples
+     - at most 0.5 LSB
+     -
+     - 0.224
+     - 0.314
+     - macro
+   * - offset before trim over 20 samples: mean, sigma (range), reported
+     -
+     -
+     - 9.01 mV, 4.11 mV (-2.66 to 15.30)
+     - 14.61 mV, 4.81 mV (3.04 to 21.14)
+     - macro
+   * - trim code found over 20 samples, reported (nominal sample in parentheses)
+     -
+     - (11)
+     - 9 to 17 (12)
+     - 8 to 15 (10)
+     - macro
+   * - trim_step: largest offset step between adjacent trim codes
+     - at most 3 mV
+     - 2.522 mV
+     - 2.296 mV
+     - 2.757 mV
+     - macro
+   * - cdac_weight: largest search-group weight error (project row)
+     - at most 0.25 LSB
+     - 0.0632
+     - 0.0701
+     - 0.0830
+     - extracted cdac
+   * - model_dnl: largest DNL from a slow ramp, 64 steps a code (project row)
+     - at most 0.5 LSB
+     - 0.094
+     - 0.125
+     - 0.141
+     - model
+   * - model_inl: largest INL, endpoint fit (project row)
+     - at most 0.5 LSB
+     - 0.103
+     - 0.120
+     - 0.126
+     - model
+   * - DNL and INL with 256 steps a code (model/records.rst)
+     -
+     - 0.094, 0.087
+     - 0.109, 0.098
+     - 0.117, 0.117
+     - model
+   * - sndr: 1.67 kHz at -0.5 dBFS, 10 000 samples, 20 mismatch samples (stretch)
+     - at least 47 dB
+     - 48.97 to 49.36 dB
+     -
+     -
+     - model, noise estimated from .noise
+   * - logic_bench: failed checks of the self-checking testbench (2,037 conversions, 239,291 checks)
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - logic_reset: outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - logic_setup_slack and logic_hold_slack: worst of the slow and fast Liberty corners, 5% derate
+     - at least 0 ns
+     - 18.71 ns and 0.115 ns
+     -
+     -
+     - routed sar_ctrl
+   * - logic_route: routing DRC and antenna violations
+     - 0
+     - 0
+     -
+     -
+     - routed sar_ctrl
+
+The drawn cells have rows of their own, judged on the extracted cell alone in their own configurations: cdac_weight (signoff/cdac.toml, the figures above) and refsw_leakage (signoff/refsw.toml, TOP held at 1.5 VDD for nine cycles against refsw alone), 0.0029 and 0.0028 LSB at ff_hot and 1.1 V and 1.3 V, against at most 0.25 LSB. Both cells are DRC clean and match their schematics in LVS.
+
+Curves
+------
+
+.. figure:: plots/code_error.png
+
+   Code error at the eight bench levels, transistors and model, at the three corners (clean-clone ``.ci/run`` of revision fda6be4).
+
+.. figure:: plots/model_linearity.png
+
+   Full-code DNL and INL of the model with the extracted array of each corner (``make model-records`` on revision fda6be4).
+
+.. figure:: plots/model_spectrum.png
+
+   Spectrum of the model for one mismatch sample at tt, 1.67 kHz at -0.5 dBFS (``make model-records`` on revision fda6be4). The comparator noise in the model is the .noise estimate.
+
+.. figure:: plots/wake_up.png
+
+   Wake-up at tt on the whole macro after a VDD ramp with PD high (clean-clone ``.ci/run`` of revision fda6be4).
+
+.. figure:: cdac_layout.png
+
+   Drawn cdac, 256 units and the trim groups in common centroid inside a ring of dummies.
+
+.. figure:: refsw_layout.png
+
+   Drawn refsw with M1 in its own n-well, the pump and Cb beside it.
+
+Ratings
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Quantity
+     - Rating held at VDD = 1.3 V
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - every terminal pair (VGS, VGD, VGB, VDS, VDB, VSB)
+     - 1.6 V
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - VGS, VGD, VGB, VDS
+     - 3.0 V
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - VDB, VSB
+     - 3.0 V (exception, below)
+   * - every MOS device
+     - junction forward bias
+     - 0.3 V
+
+The stress bench rates every MOS device of the flattened macro over conversions at VIN = 0 and VDD, a full-scale VIN step 20 ns after the sampling edge and PD raised in cycle 3. The least margin to these ratings was 0.105 V at ss_cold and 0.122 V at tt and ff_hot.
+
+The kit's model cards give VDB_MAX and VSB_MAX of 1.6 V for sg13_hv devices. refsw's boosted n-well must exceed that by construction, because it sits near 2 VDD while TOP, the source and drain of M1, is as low as 0.5 VDD. These two quantities are held to 3.0 V instead, far below the 12 V well junction breakdown that the process specification gives (SG13G2 process specification, Section 2). No other device is given this exception.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - cdac
+     - 4,795 um2
+     - drawn
+   * - refsw
+     - 6,119 um2
+     - drawn
+   * - sar_ctrl
+     - about 3,200 um2
+     - estimated: 2,212 um2 of cell area in Yosys's report against the kit's typical Liberty, placed at 70% density
+   * - pwrsw
+     - about 1,800 um2
+     - estimated
+   * - bpswitch
+     - about 700 um2
+     - estimated
+   * - comparator
+     - about 150 um2
+     - estimated
+   * - macro
+     - about 0.02 mm2
+     - estimated: the blocks and 20% for routing between them
+
+The estimates of the schematic blocks are four times the gate area of each MOS device, and 1.5 times the drawn area of the VDDL decoupling device and of each resistor and MIM capacitor.
+
+Integration
+-----------
+
+- VDD is the reference. Noise and droop on VDD during a conversion enter the code one for one, so VDD must be a quiet, decoupled supply. The macro draws about 2.7 uA on average at 100 kS/s, in pulses at the CLK edges.
+- VIN was driven in every bench through 1 kOhm with 10 pF of pad and board. The array (about 1.8 pF) and the transmission gates load VIN during cycles 0 and 1, and the source must settle that load within the two tracking cycles.
+- VIN must hold for 20 ns after rise 2. It may then change freely; a full-scale step later in cycle 2 does not move the code.
+- TRIM[4:0] is static. Tie it, or drive it from a register that does not change during a conversion.
+- Keep PD high while VDD ramps up, and for at least 1 us each time. Wait 2 us after PD falls, or for READY, before START.
+- DOUT is valid from DONE to the next DONE, and reads 0 after every power-down.
+- cdac and refsw are drawn and extracted. sar_ctrl has been taken through the stock OpenROAD flow on its own, and the other blocks are schematic. The area of the whole macro is an estimate.
+
+Verification
+------------
+
+Every row is judged by ``signoff run signoff/leaps.toml`` on the whole macro with cdac and refsw extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads. The logic runs as its RTL under ngspice's d_cosim with kit-cell output buffers, except in the energy bench, which runs its sg13g2 cell netlist. cdac and refsw have configurations of their own (signoff/cdac.toml, signoff/refsw.toml) with DRC, LVS and a row each on the extracted cell.
+
+The real-number model (model/leaps_frontend.sv) holds each group's capacitance and the parasitic on TOP, the comparator's in-place offset and its noise sigma, and the trim groups, and computes TOP's charge balance at each trial. It drives the same rtl/sar_ctrl.sv that is synthesised, under Icarus. Its parameters come from block runs that each bench makes at its own corner and sample: the cdac deck for the capacitances, the in-place trim search for the offset, and a .noise estimate of the comparator's input pair for the noise. ngspice's devices are silent in a transient, so every noise figure of the model rests on that estimate.
+
+The logic has a self-checking Icarus testbench around the model (tb/sar_ctrl_tb.sv: back-to-back conversions with START at random phases, PD in every cycle of a conversion, every sequencer state forced, and every DOUT checked against the model), a reset test that fails on any unknown output (tb/sar_ctrl_reset_tb.sv), and a routed run through the stock OpenROAD flow with slack read at the slow and fast Liberty corners with a 5% derate (benches/flow.py).
