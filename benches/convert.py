@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
-from leaps.frontend import TRIM_MIDDLE, FrontEnd, conversions
+from leaps.frontend import FrontEnd, conversions
 from leaps.model import Model, block_parameters
 from leaps.spice import bench_main, Corner, work_folder
 
@@ -44,9 +44,7 @@ def main():
     print(f"error_lsb = {measure.worst_code_error_lsb(levels, vdd, codes):.4f}")
 
     # the model, with the array and comparator of this corner
-    if TRIM_MIDDLE not in result.offsets:
-        raise measure.MeasureError(f"the trim search did not measure code {TRIM_MIDDLE}")
-    parameters = block_parameters(corner, folder / "model", result.offsets[TRIM_MIDDLE])
+    parameters = block_parameters(corner, folder / "model", result)
     model_codes = Model(folder / "model").convert(parameters, levels, trim, "levels")
     print(f"model_offset_mv = {parameters.offset * 1e3:.4f}")
     print(f"model_sigma_uv = {parameters.sigma * 1e6:.2f}")

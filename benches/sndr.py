@@ -8,8 +8,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 import math
 import os
 
-from leaps.frontend import TRIM_MIDDLE, FrontEnd
-from leaps.measure import MeasureError
+from leaps.frontend import FrontEnd
 from leaps.model import Model, block_parameters
 from leaps.spectrum import coherent_cycles, sndr_db
 from leaps.spice import bench_main, Corner, work_folder
@@ -23,18 +22,14 @@ LEVEL_DB = -0.5
 def main():
     corner = Corner.from_environment()
     folder = work_folder()
-    vdd = corner.vdd
-
-    front_end = FrontEnd(corner, folder / "trim")
-    result = front_end.trim_search()
-    if TRIM_MIDDLE not in result.offsets:
-        raise MeasureError(f"the trim search did not measure code {TRIM_MIDDLE}")
+    result = FrontEnd(corner, folder / "trim").trim_search()
 
     # the comparator noise in the model is the .noise estimate, since ngspice's
     # devices are silent in a transient
-    parameters = block_parameters(corner, folder / "model", result.offsets[TRIM_MIDDLE])
+    parameters = block_parameters(corner, folder / "model", result)
     samples = int(os.environ.get("LEAPS_SINE_SAMPLES", SAMPLES))
     cycles = coherent_cycles(FREQUENCY, RATE, samples)
+    vdd = corner.vdd
     amplitude = vdd / 2 * 10 ** (LEVEL_DB / 20)
     levels = [vdd / 2 + amplitude * math.sin(2 * math.pi * cycles * k / samples) for k in range(samples)]
     codes = Model(folder / "model").convert(parameters, levels, result.code, "sine")

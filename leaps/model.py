@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cdac import SEARCH_GROUPS, TRIM_GROUPS, group_capacitances
+from .frontend import TRIM_MIDDLE
 from .measure import CODES, MeasureError
 from .noise import bench_sigma
 from .spice import ROOT, SimulationError
@@ -61,15 +62,20 @@ class Parameters:
         return [f"+{name}={value:.9e}" for name, value in values.items()] + [f"+seed={self.seed}"]
 
 
-def block_parameters(corner, folder, flip_offset=None):
+def block_parameters(corner, folder, trim_result=None):
     """Model parameters from the cdac deck and the comparator noise estimate at a corner and sample.
 
-    Without an in-place flip offset the comparator is taken as free of
-    offset, which moves every transition alike.
+    The comparator offset comes from the in-place flip at the middle trim
+    code that a trim search measured. Without a search the comparator is
+    taken as free of offset, which moves every transition alike.
     """
     capacitance, parasitic = group_capacitances(corner, folder / "cdac")
     sigma = bench_sigma(corner, folder / "noise")
-    offset = 0.0 if flip_offset is None else comparator_offset(capacitance, parasitic, corner.vdd, flip_offset)
+    offset = 0.0
+    if trim_result is not None:
+        if TRIM_MIDDLE not in trim_result.offsets:
+            raise MeasureError(f"the trim search did not measure code {TRIM_MIDDLE}")
+        offset = comparator_offset(capacitance, parasitic, corner.vdd, trim_result.offsets[TRIM_MIDDLE])
     return Parameters(vdd=corner.vdd, temperature=corner.temperature, capacitance=capacitance,
                       parasitic=parasitic, offset=offset, sigma=sigma, seed=corner.seed or 1)
 

@@ -31,22 +31,14 @@ def test_missing_finished_line():
         read_count(log, "failures", FINISHED)
 
 
-def test_garbled_count():
-    log = LOG.replace("failures = 0", "failures = 0x1f")
-    with pytest.raises(SimulationError, match="unparsed"):
-        read_count(log, "failures", FINISHED)
-
-
-def test_missing_count():
-    log = LOG.replace("failures = 0\n", "")
-    with pytest.raises(SimulationError, match="0 lines"):
-        read_count(log, "failures", FINISHED)
-
-
-def test_count_printed_twice():
-    log = LOG.replace("failures = 0\n", "failures = 0\nfailures = 3\n")
-    with pytest.raises(SimulationError, match="2 lines"):
-        read_count(log, "failures", FINISHED)
+@pytest.mark.parametrize("old, new, message", [
+    ("failures = 0", "failures = 0x1f", "unparsed"),
+    ("failures = 0\n", "", "0 lines"),
+    ("failures = 0\n", "failures = 0\nfailures = 3\n", "2 lines"),
+])
+def test_garbled_missing_or_repeated_count(old, new, message):
+    with pytest.raises(SimulationError, match=message):
+        read_count(LOG.replace(old, new), "failures", FINISHED)
 
 
 def test_count_after_the_finished_line():
