@@ -167,7 +167,7 @@ TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units), which sam
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives) and ff_hot (ff, 1.3 V, 85 C, bcs passives). Every figure comes from ``signoff run signoff/leaps.toml`` in the clean-clone ``.ci/run`` of revision fda6be4, except the long records, which come from ``make model-records`` on the same revision (model/records.rst).
+The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives) and ff_hot (ff, 1.3 V, 85 C, bcs passives). Every figure comes from ``signoff run signoff/leaps.toml`` in the clean-clone ``.ci/run`` of revision f392e3d, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst). The circuit and the model are the same at both revisions, and the clean-clone ``.ci/run`` of fda6be4 gave the same figure for every row. One in-place decision of the sndr bench in that run needed the logged retry with a 1 ns step limit (doc/failures/decision-regeneration-stall.rst).
 
 In the source column, "macro" means transistors of the whole macro with cdac and refsw extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads, and "model" means the real-number model fed by the same corner's extracted cdac, in-place trim search and comparator noise estimate.
 
@@ -309,7 +309,7 @@ Curves
 
 .. figure:: plots/code_error.png
 
-   Code error at the eight bench levels, transistors and model, at the three corners (clean-clone ``.ci/run`` of revision fda6be4).
+   Code error at the eight bench levels, transistors and model, at the three corners (clean-clone ``.ci/run`` of revision f392e3d).
 
 .. figure:: plots/model_linearity.png
 
@@ -321,7 +321,7 @@ Curves
 
 .. figure:: plots/wake_up.png
 
-   Wake-up at tt on the whole macro after a VDD ramp with PD high (clean-clone ``.ci/run`` of revision fda6be4).
+   Wake-up at tt on the whole macro after a VDD ramp with PD high (clean-clone ``.ci/run`` of revision f392e3d).
 
 .. figure:: cdac_layout.png
 

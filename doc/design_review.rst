@@ -185,7 +185,7 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision fda6be4 (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
+One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision f392e3d (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 
 .. list-table::
    :header-rows: 1
@@ -194,31 +194,31 @@ One thread per ngspice run, on this machine (8 cores). The bench rows are the wa
      - Seconds, all runs
      - Longest run
    * - offset (40 mismatch samples, ss_cold and ff_hot)
-     - 2,298
-     - 93 s
+     - 2,093
+     - 79 s
    * - sndr (20 mismatch samples at tt, trim search, cdac deck, noise estimate and 10,000 conversions of the model)
-     - 1,325
-     - 104 s
+     - 1,363
+     - 103 s
    * - powerdown (3 corners, trim search and the 10 ns run with the RTL)
-     - 1,167
-     - 392 s
+     - 795
+     - 267 s
    * - convert (3 corners, trim search, eight conversions and the model)
-     - 1,122
-     - 382 s
+     - 747
+     - 252 s
    * - energy (tt, 1 ns step, kit-cell logic)
-     - 679
-     - 679 s
+     - 501
+     - 501 s
    * - stress (3 corners at 1.3 V)
-     - 562
-     - 301 s
+     - 424
+     - 223 s
    * - flow (OpenROAD on 2 cores, once)
-     - 102
-     - 102 s
+     - 98
+     - 98 s
    * - leak, trim, cdac, linearity, logic
-     - 171
-     - 56 s
+     - 120
+     - 18 s
    * - whole ``.ci/run`` (tests, layout, rules, three configurations with their faults), /usr/bin/time
-     - 6,786 (113 CPU-minutes)
-     - 17 min 24 s of wall time
+     - 6,597 (110 CPU-minutes)
+     - 19 min 20 s of wall time
 
-No run needed a retry. On a machine with 2 cores the same 113 CPU-minutes take at least 57 minutes of wall time, inside the 120 minutes that CI allows. The cb_tenth_stress fault, added after that run, reruns stress at three corners, some 9 CPU-minutes more. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.
+One decision of the sndr bench needed the logged 1 ns retry (doc/failures/decision-regeneration-stall.rst), and no other run did. The faults, cb_tenth_stress among them, took 308 s of the run's wall time. On a machine with 2 cores the same 110 CPU-minutes take at least 55 minutes of wall time, inside the 120 minutes that CI allows. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.

@@ -26,7 +26,7 @@ Every row of the specification is met. The figures come from ngspice 45 with the
 | cdac_weight (project row) | at most 0.25 LSB | 0.0830 LSB (ff_hot) |
 | model_dnl, model_inl (project rows) | at most 0.5 LSB | 0.141, 0.126 LSB (ff_hot) |
 
-The figures come from one `.ci/run` on a clean clone of revision fda6be4 with an empty HOME: 17 minutes of wall time and 113 CPU-minutes on 8 cores (/usr/bin/time). It ended SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps, whose only open item is the listed miss of the planted fault cb_tenth against top_plate_leakage (below). No run needed a retry. The crossing corners, run once outside CI by `make crossings` on revision 334e901, met every row that they ran (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records`).
+The figures come from one `.ci/run` on a clean clone of revision f392e3d with an empty HOME: 19 minutes of wall time and 110 CPU-minutes on 8 cores (/usr/bin/time). It ended SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps, whose only open item is the listed miss of the planted fault cb_tenth against top_plate_leakage (below). One in-place decision of the sndr bench needed the logged retry with a 1 ns step limit, at the onset of the latch's regeneration (doc/failures/decision-regeneration-stall.rst); no other run did. The crossing corners, run once outside CI by `make crossings` on revision 334e901, met every row that they ran (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, whose circuit and model are those of f392e3d).
 
 ## Planted faults
 
