@@ -10,6 +10,7 @@ from .frontend import TRIM_MIDDLE
 from .measure import CODES, MeasureError
 from .noise import bench_sigma
 from .spice import ROOT, SimulationError
+
 SOURCES = [ROOT / "model" / "leaps_frontend.sv", ROOT / "model" / "leaps_model_tb.sv",
            ROOT / "rtl" / "sar_ctrl.sv"]
 

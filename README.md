@@ -38,6 +38,10 @@ The figures come from one `.ci/run` on a clean clone of revision f392e3d with an
 | shield_tie | shield tie removed in the cdac layout | LVS of cdac |
 | sar_reset | reset removed from one SAR register bit | logic_reset |
 
+## Logic flow
+
+benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/sar_ctrl.sv through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with flow/config.mk, then times the routed design at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner to an openroad session, with the flow's parasitics and flow/sar_ctrl.sdc. The flow reads the SystemVerilog with its slang front end, repairs at both corners (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns), keeps the RTL's 21 output buffers and its clock gate, and uses the track pitches, layer adjustment and clock-tree cluster size that suit the kit's cells. The SDC gives CLK 833.3 ns with a 5% derate early and late, port budgets from the registers' mean clock arrival, and a 20 ns bound with no hold check on the asynchronous rst_n. In the run named above, the worst setup slack was 18.71 ns (on rst_n's own bound, the tightest clocked paths having 82 ns), the worst hold slack 0.115 ns (START at the fast corner), and the router and the antenna check found no violation. One run takes about 80 CPU-seconds on 2 cores.
+
 ## Repository
 
 | Folder | Contents |
