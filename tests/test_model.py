@@ -59,17 +59,21 @@ def test_offset_shifts_the_codes(tmp_path):
     assert Model(tmp_path).convert(parameters, levels, 16, "shift") == [38, 126, 198]
 
 
-def test_read_codes_refuses_a_short_or_garbled_record(tmp_path):
+def test_read_codes(tmp_path):
     path = tmp_path / "codes.txt"
-    with pytest.raises(SimulationError, match="no codes"):
-        read_codes(path, 2)
     path.write_text("12\n200\n")
     assert read_codes(path, 2) == [12, 200]
-    with pytest.raises(SimulationError, match="2 codes for 3"):
-        read_codes(path, 3)
-    path.write_text("12\nx\n")
-    with pytest.raises(SimulationError, match="not a code"):
-        read_codes(path, 2)
-    path.write_text("12\n256\n")
-    with pytest.raises(SimulationError, match="out of range"):
-        read_codes(path, 2)
+
+
+@pytest.mark.parametrize("text, count, message", [
+    (None, 2, "no codes"),
+    ("12\n200\n", 3, "2 codes for 3"),
+    ("12\nx\n", 2, "not a code"),
+    ("12\n256\n", 2, "out of range"),
+])
+def test_read_codes_refuses_a_short_or_garbled_record(tmp_path, text, count, message):
+    path = tmp_path / "codes.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        read_codes(path, count)
