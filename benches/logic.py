@@ -5,14 +5,13 @@ import sys
 
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
+from leaps.cdac import GROUP_UNITS
 from leaps.logic import compile_testbench, read_count, run_testbench
 from leaps.model import Parameters
 from leaps.spice import ROOT, bench_main, work_folder
 
 # ideal front end, in units of 6.6 fF
 UNIT = 6.6e-15
-UNITS = {"b8": 128, "b7": 64, "b6": 32, "b5": 16, "b4": 8, "b3": 4, "b2": 2, "b1": 1, "b0": 1,
-         "t4": 8, "t3": 4, "t2": 2, "t1": 1, "t0": 0.5}
 TOP_PARASITIC = 300e-15
 MODEL_SEED = 1
 STIMULUS_SEED = 1
@@ -28,7 +27,7 @@ def main():
 
     # the model keeps its kT/C noise, far below half an LSB at a bin centre
     parameters = Parameters(vdd=1.2, temperature=27.0,
-                            capacitance={name: units * UNIT for name, units in UNITS.items()},
+                            capacitance={name: units * UNIT for name, units in GROUP_UNITS.items()},
                             parasitic=TOP_PARASITIC, offset=0.0, sigma=0.0, seed=MODEL_SEED)
 
     program = compile_testbench(folder, "sar_ctrl_tb", CHECKING_SOURCES)

@@ -2,7 +2,6 @@
 """Wake from a VDD ramp, one conversion, sleep current, and a second wake-up."""
 
 import sys
-from pathlib import Path
 
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 

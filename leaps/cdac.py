@@ -2,8 +2,11 @@
 
 from .spice import ROOT, run_deck
 
-SEARCH_GROUPS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
-TRIM_GROUPS = ["t4", "t3", "t2", "t1", "t0"]
+# units of each group; b0 is the terminating unit
+GROUP_UNITS = {"b8": 128, "b7": 64, "b6": 32, "b5": 16, "b4": 8, "b3": 4, "b2": 2, "b1": 1, "b0": 1,
+               "t4": 8, "t3": 4, "t2": 2, "t1": 1, "t0": 0.5}
+SEARCH_GROUPS = [name for name in GROUP_UNITS if name.startswith("b")]
+TRIM_GROUPS = [name for name in GROUP_UNITS if name.startswith("t")]
 DECK = ROOT / "benches" / "cdac.sp"
 
 

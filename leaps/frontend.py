@@ -8,7 +8,7 @@ decision. Whole conversions run the RTL under d_cosim.
 from dataclasses import dataclass
 
 from . import measure, search
-from .spice import COSIM_LOGIC, TOP_LEVEL, SimulationError, kit_cells, nodesets, run_deck, run_log
+from .spice import COSIM_LOGIC, TOP_LEVEL, kit_cells, nodesets, run_deck, run_log
 
 PERIOD = 1 / 1.2e6
 EDGE = 0.1e-9

@@ -1,9 +1,19 @@
 """Icarus testbenches of rtl/sar_ctrl.sv and the counts that they print."""
 
+import os
 import subprocess
+from pathlib import Path
 
-from .model import kit_verilog
 from .spice import SimulationError
+
+
+def kit_verilog():
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    paths = [folder / "sg13g2_udp.v", folder / "sg13g2_stdcell.v"]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"kit cell models missing: {', '.join(missing)}")
+    return paths
 
 
 def compile_testbench(folder, top, sources):
@@ -13,7 +23,7 @@ def compile_testbench(folder, top, sources):
     command = ["iverilog", "-g2012", "-s", top, "-o", str(program), *map(str, sources)]
     for path in kit_verilog():
         command += ["-l", str(path)]
-    result = _run(command, folder)
+    result = run_tool(command, folder)
     log = folder / f"{top}.iverilog.log"
     log.write_text(result.stdout + result.stderr)
     # icarus reports every ifnone path of the kit models as unsupported,
@@ -25,7 +35,7 @@ def compile_testbench(folder, top, sources):
 
 def run_testbench(program, plusargs, folder):
     """Run a compiled testbench; what it printed on stdout."""
-    result = _run(["vvp", "-n", str(program), *plusargs], folder)
+    result = run_tool(["vvp", "-n", str(program), *plusargs], folder)
     log = program.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -56,7 +66,7 @@ def read_count(output, name, finished):
     return counts[0]
 
 
-def _run(command, folder):
+def run_tool(command, folder):
     try:
         return subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:

@@ -1,27 +1,17 @@
 """The real-number model of the front end (model/) around rtl/sar_ctrl.sv, under Icarus."""
 
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .cdac import SEARCH_GROUPS, TRIM_GROUPS, group_capacitances
 from .frontend import TRIM_MIDDLE
+from .logic import compile_testbench, run_tool
 from .measure import CODES, MeasureError
 from .noise import bench_sigma
 from .spice import ROOT, SimulationError
 
 SOURCES = [ROOT / "model" / "leaps_frontend.sv", ROOT / "model" / "leaps_model_tb.sv",
            ROOT / "rtl" / "sar_ctrl.sv"]
-
-
-def kit_verilog():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-    paths = [folder / "sg13g2_udp.v", folder / "sg13g2_stdcell.v"]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise SimulationError(f"kit cell models missing: {', '.join(missing)}")
-    return paths
 
 
 def comparator_offset(capacitance, parasitic, vdd, flip_offset):
@@ -87,18 +77,7 @@ class Model:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.program = self.folder / "model.vvp"
-        log = self.folder / "iverilog.log"
-        command = ["iverilog", "-g2012", "-s", "leaps_model_tb", "-o", str(self.program),
-                   *map(str, SOURCES)]
-        for path in kit_verilog():
-            command += ["-l", str(path)]
-        # icarus reports every ifnone path of the kit models as unsupported,
-        # so only its exit status counts
-        result = _run(command, self.folder)
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not self.program.is_file():
-            raise SimulationError(f"iverilog failed, see {log}")
+        self.program = compile_testbench(self.folder, "leaps_model_tb", SOURCES)
 
     def convert(self, parameters, levels, trim, tag):
         """Codes of back-to-back conversions of the levels, in order."""
@@ -110,18 +89,11 @@ class Model:
         codes_path.unlink(missing_ok=True)
         command = ["vvp", "-n", str(self.program), *parameters.plusargs(),
                    f"+levels={levels_path}", f"+codes={codes_path}", f"+trim={trim}"]
-        result = _run(command, self.folder)
+        result = run_tool(command, self.folder)
         (self.folder / f"{tag}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "fatal" in (result.stdout + result.stderr).lower():
             raise SimulationError(f"the model stopped, see {self.folder / tag}.log")
         return read_codes(codes_path, len(levels))
-
-
-def _run(command, folder):
-    try:
-        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise SimulationError(f"{command[0]} is not installed") from error
 
 
 def read_codes(path, count):

@@ -9,6 +9,15 @@ from .measure import MeasureError
 SHORTEST = 64
 
 
+def one_sided_power(values):
+    """Power in each bin from dc to nyquist, with the mean removed."""
+    values = numpy.asarray(values, dtype=float)
+    power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
+    # every bin but dc and nyquist stands for its mirror too
+    power[1:(len(values) + 1) // 2] *= 2
+    return power
+
+
 def sndr_db(record, cycles):
     """Signal to noise and distortion of a record that holds exactly cycles periods.
 
@@ -26,9 +35,7 @@ def sndr_db(record, cycles):
     if math.gcd(cycles, len(values)) != 1:
         raise MeasureError(f"{cycles} cycles in {len(values)} samples repeat the same phases")
 
-    power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
-    # every bin but dc and nyquist stands for its mirror too
-    power[1:(len(values) + 1) // 2] *= 2
+    power = one_sided_power(values)
     signal = power[cycles]
     rest = power[1:].sum() - signal
     if signal <= 0 or signal < power[1:].max():

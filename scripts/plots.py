@@ -2,7 +2,6 @@
 """The datasheet's curves, drawn from named run folders into doc/plots."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -17,12 +16,12 @@ sys.path.insert(0, str(ROOT))
 
 from leaps.linearity import dnl_inl
 from leaps.measure import CODES, ideal_levels
-from leaps.spice import read_wrdata
+from leaps.spectrum import one_sided_power
+from leaps.spice import VALUE_LINE, read_wrdata
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.1, "ff_hot": 1.3}
 SIZE = (6.4, 3.4)
 DPI = 100
-VALUE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 
 class PlotError(RuntimeError):
@@ -34,7 +33,7 @@ def printed(path):
         raise PlotError(f"{path} is missing")
     values = {}
     for line in path.read_text().splitlines():
-        match = VALUE.match(line.strip())
+        match = VALUE_LINE.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
@@ -101,8 +100,7 @@ def spectrum(folder, run):
         raise PlotError(f"no sndr sample in {folder / 'sndr'}")
     values = printed(samples[0] / "command.log")
     codes = numpy.array(numbers(samples[0] / "model" / "sine_codes.txt"))
-    power = numpy.abs(numpy.fft.rfft(codes - codes.mean())) ** 2
-    power[1:] *= 2
+    power = one_sided_power(codes)
     full_scale = 2 * (CODES / 2 * len(codes) / 2) ** 2
     density = 10 * numpy.log10(numpy.maximum(power, 1e-30) / full_scale)
     frequency = numpy.arange(len(power)) * 100e3 / len(codes)
@@ -120,7 +118,6 @@ def wake_up(folder, run):
     values = printed(folder / "command.log")
     times, (current, reset, track, *bits) = read_wrdata(folder / "waves.txt", 11)
     time = numpy.array(times) * 1e6
-    code = sum(numpy.array(column) > 0.6 for column in bits)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     upper.plot(time, reset, label="rst_n")
     upper.plot(time, track, label="TRACK")

@@ -2,19 +2,18 @@ import math
 
 import pytest
 
+from leaps.cdac import GROUP_UNITS
 from leaps.measure import MeasureError, ideal_levels
 from leaps.model import Model, Parameters, comparator_offset, read_codes
 from leaps.spice import SimulationError
 
 VDD = 1.2
 UNIT = 6.6e-15
-UNITS = {"b8": 128, "b7": 64, "b6": 32, "b5": 16, "b4": 8, "b3": 4, "b2": 2, "b1": 1, "b0": 1,
-         "t4": 8, "t3": 4, "t2": 2, "t1": 1, "t0": 0.5}
 PARASITIC = 300e-15
 
 
 def ideal():
-    return {name: units * UNIT for name, units in UNITS.items()}
+    return {name: units * UNIT for name, units in GROUP_UNITS.items()}
 
 
 def test_offset_at_top_from_the_flip_level():
