@@ -15,7 +15,10 @@ vtop top 0 pwl(0 {vdd} {rise + 300n} {vdd} {rise + 320n} {1.5*vdd})
 xbuffer sample sample_s vdd 0 sg13g2_buf_2
 
 * circuit
-xdut top sample vdd 0 refsw
+xdut top sample released boosted vdd 0 refsw
+* bpswitch's gates on the senses
+creleased released 0 5f
+cboosted boosted 0 5f
 
 * measures
 * i(vtop) is negative for current into top; the window opens once the well is boosted and top has settled

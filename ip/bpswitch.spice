@@ -1,28 +1,17 @@
 * bottom-plate switches: input tgs, balanced tri-state drivers, trim drivers
 
-.subckt bpswitch vin track sample d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
+.subckt bpswitch vin track sample released boosted d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 vdd vss
 
-* input tgs turn off 11 to 17 ns after sample rises, once refsw's m1 is off,
-* so the bottom plates float with the sample and the input is free again. the
-* drivers wait about 250 ns more, until refsw has boosted its well
-xsf1 sample sf1 vdd vss bps_inv
-xsfr sf1 sf2 vss rhigh w=0.5u l=50u
-xsfc vdd sf2 vdd vdd sg13_lv_pmos w=4u l=4u ng=1
-xsf2 sf2 sfast vdd vss bps_inv
-xsd1 sample sd1 vdd vss bps_inv
-xsdr sd1 sd2 vss rhigh w=0.5u l=220u
-* pmos capacitor to vdd: sd2 sits at vdd in sleep, where a thin-oxide cap
-* to vss would tunnel about 40 nA
-xsdc vdd sd2 vdd vdd sg13_lv_pmos w=8u l=10u ng=1
-xsd3 sd2 sdel vdd vss bps_inv
+* sequence from refsw's senses
+* the tgs open once refsw senses m1 off, so the bottom plates float with the
+* sample. the drivers and trim plates wait for the sensed boost, and take the
+* plates again at the end of a search or in sleep, with track and sample low
 xtrb track trackb vdd vss bps_inv
-* the slow inputs drive the top pmos: they are high before track falls, so
-* the stack node is already low when the trackb edge arrives and is not
-* kicked above vdd
-xreq sfast trackb tgreq vdd vss bps_nor2
+xreq released trackb tgreq vdd vss bps_nor2
 xreqb tgreq tgreqb vdd vss bps_inv
-xdreq sdel trackb drvreqb vdd vss bps_nor2
+xidle track sample idle vdd vss bps_nor2
+xdreq boosted idle drvreqb vdd vss bps_nor2
 
 * non-overlap between tgs and drivers
 * the tgs turn on over some 10 ns, so the bottom plates move slowly enough

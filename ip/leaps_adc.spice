@@ -9,12 +9,13 @@ xlogic clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 xpower pd vddl rst_n track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vdd vss pwrsw
 
-xswitch vin track sample d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
+xswitch vin track sample released boosted d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 vdd vss bpswitch
 
 xarray top b8 b7 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 vss cdac
 
-xref top sample vdd vss refsw
+* refsw's senses time the input switches and the drivers
+xref top sample released boosted vdd vss refsw
 
 * dec is 1 while top is below vdd, so the trial bit stays
 xcomp vdd top ckc dec vdd vss comparator
@@ -23,6 +24,8 @@ xcomp vdd top ckc dec vdd vss comparator
 xcwtrack track vss cparasitic c=30f
 xcwsample sample vss cparasitic c=30f
 xcwckc ckc vss cparasitic c=30f
+xcwreleased released vss cparasitic c=20f
+xcwboosted boosted vss cparasitic c=20f
 xcwdec dec vss cparasitic c=20f
 xcwd7 d7 vss cparasitic c=20f
 xcwd6 d6 vss cparasitic c=20f

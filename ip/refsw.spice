@@ -1,4 +1,4 @@
-.subckt refsw top sample vdd vss
+.subckt refsw top sample released boosted vdd vss
 
 * reference switch
 * 44 um gives 0.98 ns for Ron times 1.6 pF at ss_cold; the turn-off pedestal grows about 0.25 mV per um
@@ -34,27 +34,29 @@ xcb well bottom cap_cmim w=44.7u l=44.7u
 xin sample_b sample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xip sample_b sample vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
-* release delay
-* the weak pull-up makes hold rise 55 to 155 ns after sample, so the gate is up before the precharge device turns off
-* 1 Mohm of rhigh into 0.24 pF releases the well 160 ns (ff_hot) to 440 ns (ss_cold) after the gate falls
-xpd delay sample_b vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1
-xnd delay_r sample_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xrd delay_r delay vss rhigh w=0.5u l=360u
-xcd vss delay vss vss sg13_lv_nmos w=5u l=4u ng=1
-xdn delay_b delay vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1
-xdp delay_b delay vdd vdd sg13_hv_pmos w=0.3u l=0.5u ng=1
-xhn hold delay_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xhp hold delay_b vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+* switch and precharge senses
+* each event of the pump waits for a level sense of the state before it, so no
+* corner can reorder them. the sense inputs are high-threshold hv inverters that
+* flip only once m1's or m2's gate is within a threshold of vdd, and they carry
+* 2 vdd on their gates once the well is boosted
+xsgn switch_on gate vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xsgp switch_on gate vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
+xren released switch_on vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xrep released switch_on vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xspn precharging pgate vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xspp precharging pgate vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
+
+* lift request: m1 off and m2 off
+* it falls as soon as m1's gate is sensed low again, so the well is let down
+* only after m1 is back on and the shifter's fight is over
+xhan hold switch_on vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhbn hold precharging vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhap hold_m switch_on vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xhbp hold precharging hold_m vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * bottom-plate driver
-* the slow rising stage lets the precharge shifter flip before the well is lifted
-xban bottom_a hold vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xbap bottom_a hold vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
-xbcn bottom_c bottom_a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xbcp bottom_c bottom_a vdd vdd sg13_hv_pmos w=0.15u l=1u ng=1
-xcbc bottom_c vss cap_cmim w=2.6u l=2.6u
-xbbn bottom_b bottom_c vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xbbp bottom_b bottom_c vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xbbn bottom_b hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xbbp bottom_b hold vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
 * the pull-up must stay stiff while the falling gate couples into the well through M1.
 * the weak pull-down lets the well down over some 10 ns, so gate_b, which
 * xcgb holds back, can follow it through p1b
@@ -62,7 +64,8 @@ xbn bottom bottom_b vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1
 xbp bottom bottom_b vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
 
 * precharge enable
-* precharge waits until the bottom plate is nearly at ground, because the well would otherwise land below VDD
+* off once m1 is sensed off, on again once the bottom plate is nearly at
+* ground, because the well would otherwise land below vdd
 xln bottom_low bottom vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 xlp bottom_low bottom vdd vdd sg13_hv_pmos w=0.15u l=1u ng=1
 * 1 um pull-downs on bottom_high and precharge_b: at 0.3 um the stress bench
@@ -71,12 +74,20 @@ xkn bottom_high bottom_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xkp bottom_high bottom_low vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 * the precharge edges still kicked both nodes 0.23 v under ground, extracted at ss_cold
 xchb bottom_high vss cap_cmim w=2.6u l=2.6u
-xran precharge hold vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xran precharge released vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xrbn precharge bottom_high vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xrap precharge_m hold vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xrap precharge_m released vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xrbp precharge bottom_high precharge_m vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xpn precharge_b precharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpp precharge_b precharge vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xcpr precharge_b vss cap_cmim w=2.6u l=2.6u
+
+* boost sense
+* the well is vdd plus 0.97 of the bottom plate once m2 is off, so a bottom plate
+* past about 0.75 vdd puts the well past 1.7 vdd, above top's 1.5 vdd peak
+xbsn bottom_up_b bottom vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xbsp bottom_up_b bottom vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
+xbon boosted bottom_up_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbop boosted bottom_up_b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 .ends refsw

@@ -27,7 +27,6 @@ VIA1 = 19
 PSD = 14
 NWELL = 31
 THICK_OXIDE = 44
-POLY_RESISTOR = 128
 METAL2 = 10
 VIA2 = 29
 METAL3 = 30
@@ -229,7 +228,7 @@ def cdac(layout):
 
 KIT_PCELLS = "ihp-sg13g2/libs.tech/klayout/python"
 SCHEMATIC = ROOT / "ip" / "refsw.spice"
-TERMINALS = {"sg13_hv_pmos": 4, "sg13_hv_nmos": 4, "sg13_lv_nmos": 4, "cap_cmim": 2, "rhigh": 3}
+TERMINALS = {"sg13_hv_pmos": 4, "sg13_hv_nmos": 4, "sg13_lv_nmos": 4, "cap_cmim": 2}
 PCELL = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "sg13_lv_nmos": "nmos"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
@@ -256,7 +255,6 @@ CAP_GAP = 1.1
 WELL_SPACE = 1.8
 TRACK_PITCH = 0.5
 LINE = 0.2
-SEGMENT_PITCH = 1.4
 
 
 def value(text):
@@ -551,31 +549,13 @@ def switch(pen, kit, sizes, origin):
     return active, source_bar, drain_bar, db.DPoint(gate_end, gate_y)
 
 
-def resistor_bank(pen, kit, nodes, sizes, corner, height):
-    """rhigh as upright segments in series from corner, both ends at the bottom; returns the ends and the right edge."""
-    first, second, _ = nodes
-    count = 2 * math.ceil(sizes["l"] / (2 * (height - 0.5)))
-    segment = round(sizes["l"] / count / 0.005) * 0.005
-    for index in range(count):
-        x = corner.x + index * SEGMENT_PITCH
-        kit.place(pen.cell, "rhigh", db.DTrans(x, corner.y), w=sizes["w"], l=segment, b=0, ps=0.18)
-        if index + 1 < count:
-            y = corner.y + segment + 0.28 if index % 2 == 0 else corner.y - 0.28
-            pen.box(METAL1, x + 0.02, y - 0.13, x + SEGMENT_PITCH + 0.48, y + 0.13)
-    last_x = corner.x + (count - 1) * SEGMENT_PITCH
-    ends = [(first, corner.x + 0.25, corner.y - 0.28, "above"), (second, last_x + 0.25, corner.y - 0.28, "above")]
-    for _, x, y, _ in ends:
-        pen.square(VIA1, x, y, VIA)
-    return ends, last_x + 0.7
-
-
-def route(pen, terminals, bottom, stack_y, pin):
+def route(pen, terminals, bottom, stack_y, pins):
     """A Metal3 track for each net between the rows. Terminals below reach it on
-    Metal2, those above on Metal4; `pin` runs on to the left edge."""
+    Metal2, those above on Metal4; the nets in `pins` run on to the left edge."""
     spans = defaultdict(list)
     for net, x, *_ in terminals:
         spans[net].append(x)
-    lonely = [net for net, places in spans.items() if len(places) < 2 and net != pin]
+    lonely = [net for net, places in spans.items() if len(places) < 2 and net not in pins]
     if lonely:
         raise ValueError(f"nets with one terminal: {', '.join(sorted(lonely))}")
     order = sorted(spans, key=lambda net: min(spans[net]))
@@ -595,14 +575,15 @@ def route(pen, terminals, bottom, stack_y, pin):
         pen.box(METAL4, x - LINE / 2, level_y - 0.145, x + LINE / 2, y + 0.145)
         pen.square(VIA3, x, level_y, VIA)
     for net in order:
-        left = 0.0 if net == pin else min(spans[net]) - 0.15
+        left = 0.0 if net in pins else min(spans[net]) - 0.15
         pen.box(METAL3, left, track_y[net] - LINE / 2, max(spans[net]) + 0.15, track_y[net] + LINE / 2)
-    pen.label(METAL3, db.DBox(0, track_y[pin] - LINE / 2, 1.0, track_y[pin] + LINE / 2), pin)
+    for pin in pins:
+        pen.label(METAL3, db.DBox(0, track_y[pin] - LINE / 2, 1.0, track_y[pin] + LINE / 2), pin)
 
 
 def refsw(layout):
     ports, devices = read_devices(SCHEMATIC, "refsw")
-    top_net, sample, vdd, vss = ports
+    top_net, *signals, vdd, vss = ports
     kit = Kit(layout)
     cell = layout.create_cell("refsw")
     pen = Pen(layout, cell)
@@ -613,13 +594,11 @@ def refsw(layout):
     bootstrap_name, (_, bottom_net), _, bootstrap_sizes = max(caps, key=lambda device: device[3]["w"] * device[3]["l"])
 
     # the rest go by bulk: nMOS row, pMOS on the well, pMOS on vdd
-    lower, well_group, vdd_group, resistors = [], [], [tap_part(layout, "vdd_tap", vdd)], []
+    lower, well_group, vdd_group = [], [], [tap_part(layout, "vdd_tap", vdd)]
     for name, nodes, model, sizes in devices:
         if name in (switch_name, bootstrap_name):
             continue
-        if model == "rhigh":
-            resistors.append((nodes, sizes))
-        elif model == "cap_cmim":
+        if model == "cap_cmim":
             group, rail = (well_group, well) if well in nodes else (lower, vss)
             group.append(cap_part(layout, kit, name, nodes, sizes, rail))
         elif model == "sg13_hv_pmos":
@@ -635,7 +614,6 @@ def refsw(layout):
     # rows, with room for a track per net between them
     parts = lower + well_group + vdd_group
     nets = {net for part in parts for net, *_ in part.terminals} | {gate_net, bottom_net}
-    nets |= {net for nodes, _ in resistors for net in nodes[:2]}
     channel = max(part.extent().top for part in lower) + 0.5
     stack_y = channel + 0.3 + (len(nets) - 1) * TRACK_PITCH + 0.8
     base = stack_y + 0.5 + max(part.extent().top for part in well_group + vdd_group)
@@ -691,14 +669,9 @@ def refsw(layout):
     pen.box(TOPMETAL1, cover.left, cover.bottom, cover.right, cover.top)
     pen.box(TOPMETAL1, tie_x - TOPMETAL / 2, well_stack_y - TOPMETAL / 2, cover.left, well_stack_y + TOPMETAL / 2)
 
-    # release resistor beside Cb, then the tracks
-    corner = db.DPoint(max(vdd_rail.right, cover.right) + 1.0, stack_y + 1.0)
-    for nodes, sizes in resistors:
-        ends, right = resistor_bank(pen, kit, nodes, sizes, corner, cover.top - corner.y)
-        terminals += ends
-        corner.x = right + 1.0
+    # tracks
     feeds = [(gate_net, gate_x, gate_end.y, "feed"), (bottom_net, bottom_x, mim.bottom - MIM_ENCLOSURE + 0.3, "feed")]
-    route(pen, terminals + well_terminals + vdd_terminals + feeds, channel, stack_y, sample)
+    route(pen, terminals + well_terminals + vdd_terminals + feeds, channel, stack_y, signals)
 
     cell.flatten(-1, True)
     for variant in kit.variants.values():
@@ -714,7 +687,7 @@ def refsw(layout):
 CELLS = {"cdac": cdac, "refsw": refsw}
 SHOWN = {
     "cdac": {(METAL2, 0), (METAL3, 0), (METAL5, 0), (MIM, 0), (TOPMETAL1, 0), (TOPMETAL2, 0)} | {(layer, LABEL) for layer in (METAL3, METAL4, TOPMETAL2)},
-    "refsw": {(layer, 0) for layer in (ACTIV, GATPOLY, POLY_RESISTOR, NWELL, METAL1, METAL2, METAL3, METAL4, MIM, TOPMETAL2)} | {(layer, LABEL) for layer in (METAL1, METAL2, METAL3, TOPMETAL2)},
+    "refsw": {(layer, 0) for layer in (ACTIV, GATPOLY, NWELL, METAL1, METAL2, METAL3, METAL4, MIM, TOPMETAL2)} | {(layer, LABEL) for layer in (METAL1, METAL2, METAL3, TOPMETAL2)},
 }
 
 

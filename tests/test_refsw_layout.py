@@ -81,14 +81,6 @@ def test_every_mim_is_drawn_at_its_size(refsw, devices):
     assert drawn == expected
 
 
-def test_release_resistor_keeps_its_length(refsw, devices):
-    (sizes,) = [sizes for _, _, model, sizes in devices if model == "rhigh"]
-    bodies = list(region(refsw, draw_layout.POLY_RESISTOR).each())
-    length = sum(max(body.bbox().width(), body.bbox().height()) * refsw.dbu for body in bodies)
-    assert length == pytest.approx(sizes["l"], rel=0.01)
-    assert {round(min(body.bbox().width(), body.bbox().height()) * refsw.dbu, 3) for body in bodies} == {sizes["w"]}
-
-
 def test_boosted_well_holds_only_pmos_on_the_well(refsw, devices):
     _, in_well = gates(refsw)
     well = [nodes[3] for _, nodes, model, _ in devices if nodes[0] == "top"][0]
@@ -104,7 +96,7 @@ def test_ports_are_labelled_on_metal(refsw):
         if info.datatype == draw_layout.LABEL:
             for text in db.Texts(refsw.top_cell().shapes(index)).each():
                 labels[text.string] = info.layer
-    assert labels.keys() == {"top", "sample", "vdd", "vss"}
+    assert labels.keys() == {"top", "sample", "released", "boosted", "vdd", "vss"}
     assert labels["top"] == draw_layout.TOPMETAL2
 
 
