@@ -18,6 +18,8 @@ PD_LENGTH = 2e-6
 INPUT_EDGE = 1e-9
 INPUT_HOLD = 20e-9
 WAKE_CYCLES = 3
+WELL, TOP, BOOSTED, SAMPLE = "xdut.xref.well", "xdut.top", "xdut.boosted", "xdut.sample"
+SEARCH_NODES = [WELL, TOP, BOOSTED, SAMPLE]
 
 
 class Schedule:
@@ -100,7 +102,7 @@ def main():
     if not flat.devices:
         raise stress.StressError("no MOS device found under the top level")
     nodes = stress.node_names(flat.devices)
-    for name in DOUT:
+    for name in DOUT + SEARCH_NODES:
         if name not in nodes:
             nodes.append(name)
 
@@ -138,6 +140,11 @@ def main():
     print(f"code_high = {read_code(times, voltages, schedule.read(1), corner.vdd)}")
     print(f"margin_v = {worst.margin:.4f}")
 
+    # well over top while the drivers search, from the sensed boost to sample's fall
+    margin, time = stress.least_difference_while(
+        times, voltages[WELL], voltages[TOP], [voltages[BOOSTED], voltages[SAMPLE]], corner.vdd / 2)
+    print(f"well_over_top_v = {margin:.4f}")
+
     log = sys.stderr
     print(f"stress: least margin {worst.margin:.4f} V at {worst.device} ({worst.model}), "
           f"{worst.check} at {worst.stress:.4f} V against {worst.limit} V, "
@@ -146,6 +153,7 @@ def main():
         item = stress.least_margin(group)
         print(f"stress: {name[:-2]} at {item.device} {item.check}, {item.stress:.4f} V, "
               f"t = {item.time * 1e6:.4f} us", file=log)
+    print(f"stress: well over top least at t = {time * 1e6:.4f} us", file=log)
     unchecked = ", ".join(f"{count} {kind}" for kind, count in sorted(flat.unchecked.items()))
     skipped = ", ".join(f"{count} {kind}" for kind, count in sorted(flat.skipped.items()))
     print(f"stress: not checked: {unchecked or 'none'}; logic and kit cells left out: "

@@ -60,16 +60,24 @@ xdr1 d0 drvon drvonb b1 vdd vss bps_driver wn=0.15u wp=0.48u
 * terminating unit only ever goes low
 xdr0 b0 drvon vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* trim drivers: code 16 until the drivers turn on, trim pins after
-xtm4 trim4 drvonb t4n vdd vss bps_nor2
+* trim drivers: code 21 from the tgs' turn-on, trim pins from the drivers'
+* t2 and t0 sample high, so 2.5 units leave vdd at the boost whatever the
+* code. that fixed charge cancels the 2.1 to 2.8 lsb that m1's turn-off and
+* the well's coupling leave on top, and code 16 is then the centre.
+* trim_sample is tgon or (sample and not drvon), so the trim plates hold in the
+* gaps where neither the tgs nor the drivers hold the bottom plates, because
+* a trim edge there kicked the floating b1 0.39 v above vdd
+xsel drvon sample trim_gap vdd vss bps_nandb
+xselt tgon trim_gap trim_sample vdd vss bps_nandb
+xtm4 trim4 trim_sample t4n vdd vss bps_nor2
 xtm4o t4n t4 vdd vss bps_inv
-xtm3 drvonb trim3 t3n vdd vss bps_nandb
+xtm3 trim_sample trim3 t3n vdd vss bps_nandb
 xtm3o t3n t3 vdd vss bps_inv
-xtm2 drvonb trim2 t2n vdd vss bps_nandb
+xtm2 trim2 trim_sample t2n vdd vss bps_nor2
 xtm2o t2n t2 vdd vss bps_inv
-xtm1 drvonb trim1 t1n vdd vss bps_nandb
+xtm1 trim_sample trim1 t1n vdd vss bps_nandb
 xtm1o t1n t1 vdd vss bps_inv
-xtm0 drvonb trim0 t0n vdd vss bps_nandb
+xtm0 trim0 trim_sample t0n vdd vss bps_nor2
 xtm0o t0n t0 vdd vss bps_inv
 
 * estimated wire loads, about 0.2 fF/um of metal2

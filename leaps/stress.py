@@ -360,3 +360,18 @@ def value_at(times, values, time):
     if not math.isfinite(result):
         raise StressError(f"no value at {time:.6g}")
     return result
+
+
+def least_difference_while(times, high, low, enables, threshold):
+    """Least of high - low over the samples where every enable is above threshold, and its time."""
+    high, low = np.asarray(high, float), np.asarray(low, float)
+    window = np.ones(len(times), bool)
+    for enable in enables:
+        window &= np.asarray(enable, float) > threshold
+    if not window.any():
+        raise StressError("the enables are never all high together")
+    difference = np.where(window, high - low, np.inf)
+    index = int(np.argmin(difference))
+    if not math.isfinite(difference[index]):
+        raise StressError(f"no value at {times[index]:.6g}")
+    return float(difference[index]), float(times[index])

@@ -214,3 +214,32 @@ def test_short_line_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(stress.StressError, match="unparsable line"):
         stress.read_waveforms(path)
+
+
+# well over top while enabled
+def test_least_difference_only_inside_the_window():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    well = [1.2, 1.2, 2.4, 2.3, 1.2]
+    top = [1.3, 1.2, 1.8, 1.9, 1.2]
+    boosted = [0.0, 0.0, 1.2, 1.2, 0.0]
+    sample = [0.0, 1.2, 1.2, 1.2, 1.2]
+    margin, time = stress.least_difference_while(times, well, top, [boosted, sample], 0.6)
+    assert margin == pytest.approx(0.4)
+    assert time == 3.0
+
+
+def test_least_difference_takes_the_sign_of_high_less_low():
+    times = [0.0, 1.0]
+    enable = [1.0, 1.0]
+    assert stress.least_difference_while(times, [1.0, 2.0], [1.5, 1.0], [enable], 0.5)[0] == pytest.approx(-0.5)
+    assert stress.least_difference_while(times, [1.5, 1.0], [1.0, 2.0], [enable], 0.5)[0] == pytest.approx(-1.0)
+
+
+def test_least_difference_needs_every_enable():
+    with pytest.raises(stress.StressError, match="never all high"):
+        stress.least_difference_while([0.0, 1.0], [2.0, 2.0], [1.0, 1.0], [[1.0, 0.0], [0.0, 1.0]], 0.5)
+
+
+def test_least_difference_with_a_lost_sample_fails():
+    with pytest.raises(stress.StressError, match="no value"):
+        stress.least_difference_while([0.0, 1.0], [float("nan"), 2.0], [1.0, 1.0], [[1.0, 1.0]], 0.5)
