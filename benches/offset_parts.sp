@@ -19,9 +19,9 @@ vin vin_src 0 {vdd/2}
 vpd pd_s 0 0
 xtrim4 trim4 vbench vbench 0 sg13g2_buf_1
 xtrim3 trim3 0 vbench 0 sg13g2_buf_1
-xtrim2 trim2 0 vbench 0 sg13g2_buf_1
+xtrim2 trim2 vbench vbench 0 sg13g2_buf_1
 xtrim1 trim1 0 vbench 0 sg13g2_buf_1
-xtrim0 trim0 0 vbench 0 sg13g2_buf_1
+xtrim0 trim0 vbench vbench 0 sg13g2_buf_1
 xpd pd pd_s vbench 0 sg13g2_buf_1
 
 * source impedance, pad and board
@@ -29,8 +29,9 @@ rsource vin_src vin 1k
 cpad vin 0 10p
 
 * circuit
-* vin at vdd / 2 with trial code 1000_0000 and trim code 16 moves no charge
-* onto top, so top's distance from vdd is the sum of the parts
+* vin at vdd / 2 with trial code 1000_0000 and the trim pins at the sampling
+* code 21 moves no charge onto top, so top's distance from vdd is the sum of
+* the parts, before the centring charge
 .subckt sar_ctrl clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl vss
 vtrack track_s vss pwl(0 0 {rise0} 0 {rise0 + edge} {vdd} {rise3} {vdd} {rise3 + edge} 0)
