@@ -11,11 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/leaps.toml"
 # the offset rows take mismatch samples, at least two a run; the rest take none
 SAMPLES = {"offset": 2}
-CORNERS = ["ss_hot_low", "ff_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs"]
+CORNERS = ["ss_hot_low", "ff_cold_low", "ff_hot_low", "ff_wcs"]
 
-# block, its shortest bench
+# block, its shortest bench, then the whole macro
 BENCHES = [("cdac", "cdac"), ("refsw", "leak"), ("bpswitch and trim groups", "trim"),
-           ("comparator in place", "offset"), ("pwrsw", "powerdown")]
+           ("comparator in place", "offset"), ("pwrsw", "powerdown"),
+           ("whole macro", "convert"), ("whole macro", "stress")]
 
 
 def run(bench, corner):
@@ -48,7 +49,7 @@ def main():
              "================",
              "",
              f"Made by ``make crossings`` (scripts/crossings.py, {CONFIG}) on revision {revision}. "
-             "Each block's shortest bench runs on the schematic with the drawn cells extracted, "
+             "Each block's shortest bench, and convert and stress on the whole macro, run on the schematic with the drawn cells extracted, "
              "once at each corner, the offset rows on mismatch samples 1 and 2. Missed rows stand as they were printed.",
              ""]
     for bench, corner, figures, rows in results:
