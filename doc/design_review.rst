@@ -23,7 +23,7 @@ Findings
    * - R2
      - high
      - A trim on the integration nodes scales with Id/gm, so no fixed step meets 3 mV at ff_hot and the range at ss_cold.
-     - Trim on the comparator input: five cmim groups on TOP (8, 4, 2, 1 and 0.5 units) sample at code 16 and switch to TRIM[4:0] when the drivers turn on, so a step is half an LSB at every corner.
+     - Trim on the comparator input: five cmim groups on TOP (8, 4, 2, 1 and 0.5 units) sample at a fixed code and switch to TRIM[4:0] when the drivers turn on, so a step is half an LSB at every corner. The fixed code is 21, which centres the systematic offset at code 16 (M5).
      - trim (every corner), offset_trimmed: built.
    * - R3
      - high
@@ -38,7 +38,7 @@ Findings
    * - R5
      - high
      - PD in cycle 3 with TOP at 1.5 VDD: an immediate well release forward-biases M1's drain junction.
-     - On every fall of SAMPLE the gate falls at once and the well is let down 160 ns (ff_hot) to 440 ns (ss_cold) later, through an rhigh and MOS-capacitor delay in refsw.
+     - On every fall of SAMPLE the gate falls at once, and the well is let down only once a level sense sees the gate low, so M1 holds TOP at VDD before the well leaves 2 VDD (M1 below). The first design used an rhigh and MOS-capacitor delay of 160 to 440 ns instead.
      - stress (PD in cycle 3): built.
    * - R6
      - high
@@ -113,13 +113,13 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L1
      - high
      - VIN sampled at 0 and stepped to VDD 20 ns after rise 2 at ss_cold, 1.1 V. The TGs still conducted (they turned off 230 to 320 ns after SAMPLE) while M1 was off and its well not yet boosted, so TOP reached 1.618 V against a well at 1.084 V and the code came out near 148.
-     - The TGs turn off 11 to 17 ns after SAMPLE (an rhigh and MOS-capacitor delay in bpswitch), after M1, whose gate shifter now turns it off in 6 to 14 ns. The drivers and the trim plates still wait about 250 ns for the boosted well. The input hold after rise 2 is 20 ns.
+     - The TGs turn off as soon as M1 is off, and the drivers and the trim plates wait for the boosted well. Both were first timed by rhigh and MOS-capacitor delays in bpswitch, which M1 below replaced by level senses in refsw. M1's gate shifter turns it off in 6 to 14 ns. The input hold after rise 2 is 20 ns.
      - stress: VIN steps full scale 20 ns after rise 2, up in the first conversion and down in the second, at every corner; convert keeps its late step in cycle 2.
    * - L2
      - medium
      - The leak bench's droop of 0.14 to 0.24 mV over nine cycles was reltol times TOP, larger at ss_cold than at ff_hot.
      - The leak run sets reltol to 1e-6 and vntol to 1 nV for itself, which resolves TOP to about 2 uV (0.0005 LSB). An rshunt set for every run once drooped TOP by 0.39 LSB through the internal node of every unit capacitor, and was dropped (doc/failures/shunt-on-top.rst).
-     - leak (top_plate_leakage) at ff_hot, both supply ends, on the extracted cdac and refsw. The cb_tenth fault does not move it past 0.25 LSB (0.023 LSB with Cb at 1.5 pF, 0.025 LSB at 3 pF, the well still boosts above TOP), so that fault stands in signoff/pending as a listed miss. The same patch is caught by device_stress (fault cb_tenth_stress): the switch's drain junction is forward-biased by 0.5 V with TOP at its peak, at every corner.
+     - leak (top_plate_leakage) at ff_hot, both supply ends, on the extracted cdac and refsw. The cb_tenth fault does not move it past 0.25 LSB (0.023 LSB with Cb at 1.5 pF, 0.025 LSB at 3 pF, the well still boosts above TOP), so that fault stands in signoff/pending as a listed miss. The same patch is caught by device_stress (fault cb_tenth_stress), where the well undershoots VDD as it is let down and forward-biases M1's and M2's VDD-side junctions (M3 below).
    * - L3
      - high
      - powerdown at ss_cold stopped with 'timestep too small' at the first PD release, so wake_up had no value there.

@@ -53,6 +53,9 @@ xhan hold switch_on vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhbn hold precharging vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhap hold_m switch_on vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xhbp hold precharging hold_m vdd sg13_hv_pmos w=1u l=0.4u ng=1
+* the stack node floats while m1 is off, and switch_on's edge kicked it
+* 0.12 v over vdd
+xchm hold_m vss cap_cmim w=2.6u l=2.6u
 
 * bottom-plate driver
 xbbn bottom_b hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
@@ -78,6 +81,9 @@ xran precharge released vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xrbn precharge bottom_high vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xrap precharge_m released vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xrbp precharge bottom_high precharge_m vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+* bottom_high's edge kicked the floating stack node from 0.78 to 1.51 v,
+* a forward bias of 0.21 v on its junction, at ss_cold
+xcpm precharge_m vss cap_cmim w=2.6u l=2.6u
 xpn precharge_b precharge vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpp precharge_b precharge vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xcpr precharge_b vss cap_cmim w=2.6u l=2.6u

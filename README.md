@@ -33,8 +33,8 @@ The figures come from one `.ci/run` on a clean clone of revision f392e3d with an
 | Fault | Slip | Caught by |
 |---|---|---|
 | msb_short, msb_short_model | MSB group one unit short in cdac | cdac_weight, and model_dnl on the model |
-| cb_tenth_stress | refsw's Cb drawn at a tenth | device_stress: the switch's drain junction is forward-biased by 0.5 V with TOP at its peak |
-| cb_tenth | the same patch | missed by top_plate_leakage: the well still boosts above TOP held at 1.5 VDD, and leak gives 0.025 LSB. It stays in signoff/pending as a listed miss |
+| cb_tenth_stress | refsw's Cb drawn at a tenth | device_stress: the gate shifter's fight takes the same charge from a tenth of the well's capacitance, so the well undershoots VDD when it is let down after a search and forward-biases M1's and M2's VDD-side junctions (0.55 V at tt and 1.3 V, 14 ns after SAMPLE falls) |
+| cb_tenth | the same patch | missed by top_plate_leakage: the held well still stands above TOP at 1.5 VDD (0.34 V over it at tt and 1.3 V in the stress run), so no charge leaves TOP. It stays in signoff/pending as a listed miss |
 | shield_tie | shield tie removed in the cdac layout | LVS of cdac |
 | sar_reset | reset removed from one SAR register bit | logic_reset |
 
