@@ -16,6 +16,8 @@ START_LEAD = 20e-9
 SLEEP_WINDOW = 2e-6
 RISE_MARGIN = 5e-9
 RESET_LOW = 0.2
+SPLIT_TOLERANCE = 0.02
+BLOCKS = ("refsw", "bpswitch", "comparator", "logic")
 
 
 def main():
@@ -56,15 +58,27 @@ def main():
     # netlist stopped ngspice at clock and supply edges in every corner
     # (doc/failures/wake-stalls.rst). rst_n comes from pwrsw's transistors,
     # so its hold while vddl rises is still checked here
-    nodes = ["i(vdd)", "v(xdut.rst_n)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
+    block_currents = [f"i(v.xdut.v{block})" for block in BLOCKS]
+    nodes = ["i(vdd)", *block_currents, "v(xdut.rst_n)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
     text = deck("leaps power-down and wake-up", corner, body, f".include {COSIM_LOGIC}", nodes,
                 f"tran 1n {stop:.6g} 0 10n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'])
     run_deck(folder, "powerdown", text, ["written"])
-    times, (current, reset, track, *bits) = read_wrdata(folder / "waves.txt", len(nodes))
+    times, columns = read_wrdata(folder / "waves.txt", len(nodes))
+    current, blocks = columns[0], columns[1:len(BLOCKS) + 1]
+    reset, track, *bits = columns[len(BLOCKS) + 1:]
 
+    # sleep current at the pin and through each block's own supply source
+    sleep = (second_release - SLEEP_WINDOW, second_release)
     supply = [-value for value in current]
-    idd = measure.average_current_na(times, supply, second_release - SLEEP_WINDOW, second_release)
+    idd = measure.average_current_na(times, supply, *sleep)
+    shares = {block: measure.average_current_na(times, column, *sleep) for block, column in zip(BLOCKS, blocks)}
+    if abs(sum(shares.values()) - idd) > SPLIT_TOLERANCE * abs(idd):
+        print(f"powerdown: the blocks sum to {sum(shares.values()):.3f} nA against {idd:.3f} nA at the pin",
+              file=sys.stderr)
+        return
     print(f"idd_na = {idd:.3f}")
+    for block, share in shares.items():
+        print(f"idd_{block}_na = {share:.3f}")
 
     errors = []
     for label, release, edge in (("first", FIRST_RELEASE, first_edge), ("second", second_release, second_edge)):
