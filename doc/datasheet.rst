@@ -304,6 +304,63 @@ In the source column, "macro" means transistors of the whole macro with cdac and
 
 The drawn cells have rows of their own, judged on the extracted cell alone in their own configurations: cdac_weight (signoff/cdac.toml, the figures above) and refsw_leakage (signoff/refsw.toml, TOP held at 1.5 VDD for nine cycles against refsw alone), 0.0029 and 0.0028 LSB at ff_hot and 1.1 V and 1.3 V, against at most 0.25 LSB. Both cells are DRC clean and match their schematics in LVS.
 
+Energy and sleep current by block
+---------------------------------
+
+The top level feeds each block's supply through a 0 V source of its own (ip/leaps_adc.spice), so the energy and powerdown benches split the figure at the VDD pin by block within the same transient. Each bench fails rather than print its figures if the blocks' shares do not add up to the pin's figure within 2%. refsw's share includes the charge that M1 passes from VDD to TOP, and the comparator's includes its reference input. The logic's share is everything drawn through pwrsw, whose header supplies VDDL.
+
+The figures below come from the macro with cdac and refsw extracted (capacitance only) and the other blocks as schematics, at revision bc23c89, which has the self-timed sampling sequence. They are therefore not those of the characteristics table, which come from revision f392e3d. Energy is that of one conversion at tt (1.2 V, 27 C) with VIN at 0.4 VDD (code 102) and TRIM at 16, from ``signoff sim signoff/leaps.toml energy --corner tt``, with the logic as its sg13g2 cell netlist.
+
+.. list-table:: Energy per conversion by block, energy bench, tt, revision bc23c89
+   :header-rows: 1
+
+   * - Block
+     - Energy (pJ)
+     - Share
+   * - refsw with its pump
+     - 0.61
+     - 2.6%
+   * - bpswitch, with the array's switching
+     - 5.62
+     - 24.4%
+   * - comparator
+     - 1.41
+     - 6.1%
+   * - logic on VDDL, with pwrsw
+     - 15.37
+     - 66.8%
+   * - total at VDD (energy row)
+     - 23.01
+     - 100%
+
+Most of bpswitch's energy charges the array. An ideal charge-sharing estimate over the same search, from the capacitances of the extracted cdac in this run (``scripts/array_energy.py`` on the run's cells.spice), gives 1.83 pJ for the MIM capacitors and TOP alone, 2.38 pJ with the bottom plates' capacitance to ground, and 5.21 pJ with the coupling between the groups' bottom plates, of which b7 to b8 (309 fF) is the largest. For comparison, the array's 1.83 pF on TOP times VDD squared is 2.6 pJ. The rest, about 0.4 pJ by difference, is left for the gates of the transmission gates, the drivers' predrivers and enables, and the sequencing gates, which were not measured apart.
+
+Sleep current is the average over the 2 us before the second wake-up of the powerdown bench (``signoff sim signoff/leaps.toml powerdown --corner ff_hot`` and ``--corner tt``), with the logic as its RTL under d_cosim and its kit-cell output buffers on VDDL. A negative share is current that the block returned to VDD in that window.
+
+.. list-table:: Sleep current by block, powerdown bench, revision bc23c89
+   :header-rows: 1
+
+   * - Block
+     - ff_hot (nA)
+     - tt (nA)
+   * - refsw with its pump
+     - 0.199
+     - -0.007
+   * - bpswitch
+     - 60.684
+     - 2.028
+   * - comparator
+     - 3.863
+     - 0.101
+   * - logic on VDDL, with pwrsw
+     - 1.534
+     - 0.036
+   * - total at VDD (sleep_current row)
+     - 66.281
+     - 2.158
+
+bpswitch, whose gates and drivers are LV devices that stay on VDD in sleep, draws 92% of the sleep current at ff_hot.
+
 Curves
 ------
 
