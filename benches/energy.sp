@@ -9,7 +9,13 @@ leaps energy per conversion
 .param clk_delay=400n
 
 * sources
+* a 0 v source into each of the core's supply ports, so every block's share
+* comes from the same run as the total
 vdd vdd 0 {vdd}
+vreference vdd vdd_reference 0
+vswitch vdd vdd_switch 0
+vcomparator vdd vdd_comparator 0
+vpower vdd vdd_power 0
 vbench vbench 0 {vdd}
 vin vin_src 0 {0.4*vdd}
 rsource vin_src vin 1k
@@ -28,41 +34,41 @@ xtrim1 trim1 0 vbench 0 sg13g2_buf_1
 xtrim0 trim0 0 vbench 0 sg13g2_buf_1
 
 * circuit
-xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc
+xdut vdd_reference vdd_switch vdd_comparator vdd_power 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_core
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) i(v.xdut.vrefsw) i(v.xdut.vbpswitch) i(v.xdut.vcomparator) i(v.xdut.vlogic)
+save i(vdd) v(vdd) i(vreference) i(vswitch) i(vcomparator) i(vpower)
 * a 1 ns step limit: with 2 ns, Newton failed once as the comparator regenerated
 tran 1n 12.07u 0 1n
 
 * measures
 * the window is rise 0 to rise 12 less 10 ns (launch at 400 ns plus two periods)
 meas tran charge integ i(vdd) from=2.056667u to=12.056667u
-meas tran charge_refsw integ i(v.xdut.vrefsw) from=2.056667u to=12.056667u
-meas tran charge_bpswitch integ i(v.xdut.vbpswitch) from=2.056667u to=12.056667u
-meas tran charge_comparator integ i(v.xdut.vcomparator) from=2.056667u to=12.056667u
-meas tran charge_logic integ i(v.xdut.vlogic) from=2.056667u to=12.056667u
+meas tran charge_reference integ i(vreference) from=2.056667u to=12.056667u
+meas tran charge_switch integ i(vswitch) from=2.056667u to=12.056667u
+meas tran charge_comparator integ i(vcomparator) from=2.056667u to=12.056667u
+meas tran charge_power integ i(vpower) from=2.056667u to=12.056667u
 meas tran supply find v(vdd) at=1u
 
 * figures
 * the block sources run from the pin, so their currents are positive
 let energy_pj = -charge * supply * 1e12
-let energy_refsw_pj = charge_refsw * supply * 1e12
-let energy_bpswitch_pj = charge_bpswitch * supply * 1e12
+let energy_reference_pj = charge_reference * supply * 1e12
+let energy_switch_pj = charge_switch * supply * 1e12
 let energy_comparator_pj = charge_comparator * supply * 1e12
-let energy_logic_pj = charge_logic * supply * 1e12
-let parts_pj = energy_refsw_pj + energy_bpswitch_pj + energy_comparator_pj + energy_logic_pj
+let energy_power_pj = charge_power * supply * 1e12
+let parts_pj = energy_reference_pj + energy_switch_pj + energy_comparator_pj + energy_power_pj
 let split_error = abs(parts_pj - energy_pj) / energy_pj
 
 * the blocks' shares must add up to the pin's, or none is printed
 if split_error <= 0.02
   echo "energy_pj = $&energy_pj"
-  echo "energy_refsw_pj = $&energy_refsw_pj"
-  echo "energy_bpswitch_pj = $&energy_bpswitch_pj"
+  echo "energy_reference_pj = $&energy_reference_pj"
+  echo "energy_switch_pj = $&energy_switch_pj"
   echo "energy_comparator_pj = $&energy_comparator_pj"
-  echo "energy_logic_pj = $&energy_logic_pj"
+  echo "energy_power_pj = $&energy_power_pj"
 else
   echo "energy: the blocks sum to $&parts_pj pJ against $&energy_pj pJ at the pin"
 end

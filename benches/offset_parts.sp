@@ -57,12 +57,12 @@ xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
 * measures
 * the pedestal is read as the well starts to rise, the coupling once the
 * drivers are enabled, and the kickback as top's mean over the integration
-.meas tran top_track find v(xdut.top) at={rise2 - 5n}
-.meas tran t_lift when v(xdut.xref.well)={1.02*vdd} rise=1 from={rise2}
-.meas tran top_released find v(xdut.top) when v(xdut.xref.well)={1.02*vdd} rise=1 from={rise2}
-.meas tran t_boosted when v(xdut.boosted)={vdd/2} rise=1 from={rise2}
-.meas tran top_search find v(xdut.top) at={decide - 5n}
-.meas tran top_integration avg v(xdut.top) from={decide} to={decide + 10n}
+.meas tran top_track find v(xdut.xcore.top) at={rise2 - 5n}
+.meas tran t_lift when v(xdut.xcore.xref.well)={1.02*vdd} rise=1 from={rise2}
+.meas tran top_released find v(xdut.xcore.top) when v(xdut.xcore.xref.well)={1.02*vdd} rise=1 from={rise2}
+.meas tran t_boosted when v(xdut.xcore.boosted)={vdd/2} rise=1 from={rise2}
+.meas tran top_search find v(xdut.xcore.top) at={decide - 5n}
+.meas tran top_integration avg v(xdut.xcore.top) from={decide} to={decide + 10n}
 .meas tran pedestal_mv param='(top_released - top_track)*1e3'
 .meas tran well_coupling_mv param='(top_search - top_released)*1e3'
 .meas tran kickback_mv param='(top_integration - top_search)*1e3'
@@ -70,7 +70,7 @@ xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
 .meas tran boost_ns param='(t_boosted - rise2)*1e9'
 
 * saved nodes
-.save v(xdut.top) v(xdut.xref.well) v(xdut.boosted)
+.save v(xdut.xcore.top) v(xdut.xcore.xref.well) v(xdut.xcore.boosted)
 
 * control
 .tran 1n {stop} 0 2n

@@ -18,7 +18,7 @@ PD_LENGTH = 2e-6
 INPUT_EDGE = 1e-9
 INPUT_HOLD = 20e-9
 WAKE_CYCLES = 3
-WELL, TOP, BOOSTED, SAMPLE = "xdut.xref.well", "xdut.top", "xdut.boosted", "xdut.sample"
+WELL, TOP, BOOSTED, SAMPLE = "xdut.xcore.xref.well", "xdut.xcore.top", "xdut.xcore.boosted", "xdut.xcore.sample"
 SEARCH_NODES = [WELL, TOP, BOOSTED, SAMPLE]
 
 

@@ -74,7 +74,7 @@ xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc
 
 * saved nodes
-.save v(xdut.top)
+.save v(xdut.xcore.top)
 
 * control
 .control
@@ -88,12 +88,12 @@ let top = vector(32)
 let code = 0
 while code < 32
   let read = rise3 + (code + 0.9)*dwell
-  meas tran top_code find v(xdut.top) at=$&read
+  meas tran top_code find v(xdut.xcore.top) at=$&read
   let top[code] = top_code
   let code = code + 1
 end
 let read = unit_step + 0.9*dwell
-meas tran top_unit find v(xdut.top) at=$&read
+meas tran top_unit find v(xdut.xcore.top) at=$&read
 
 * figures
 let unit = top_unit - top[31]

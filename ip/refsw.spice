@@ -53,9 +53,8 @@ xhan hold switch_on vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhbn hold precharging vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhap hold_m switch_on vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xhbp hold precharging hold_m vdd sg13_hv_pmos w=1u l=0.4u ng=1
-* the stack node floats while m1 is off, and switch_on's edge kicked it
-* 0.12 v over vdd
-xchm hold_m vss cap_cmim w=2.6u l=2.6u
+* no cap on hold_m: it floats in sleep, and a mim's 55 mohm series resistor
+* on a node that only off devices reach failed the operating point
 
 * bottom-plate driver
 xbbn bottom_b hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1

@@ -194,14 +194,14 @@ class FrontEnd:
         sequence = self.sequence
         decide = sequence.rise(3) + PERIOD / 2
         level = (1 - INTEGRATION_DROP) * vdd
-        prints = measure_at("dec", "xdut.dec", sequence.stop - 1e-9)
+        prints = measure_at("dec", "xdut.xcore.dec", sequence.stop - 1e-9)
         for side in ("p", "n"):
-            prints.append(f"meas tran t_{side} when v(xdut.xcomp.int_{side})={level:.6g} fall=1 from={decide:.6g}")
+            prints.append(f"meas tran t_{side} when v(xdut.xcore.xcomp.int_{side})={level:.6g} fall=1 from={decide:.6g}")
         # the difference is taken in ngspice, because echo keeps only six digits of each time
         prints += ["let lead_ps = (t_n - t_p) * 1e12", 'echo "lead_ps = $&lead_ps"']
         self.runs += 1
         text = self.probe_deck(vin, trim, f"tran 1n {sequence.stop:.6g} 0 20n", prints,
-                               ["v(xdut.dec)", "v(xdut.xcomp.int_p)", "v(xdut.xcomp.int_n)"])
+                               ["v(xdut.xcore.dec)", "v(xdut.xcore.xcomp.int_p)", "v(xdut.xcore.xcomp.int_n)"])
         values = run_deck(self.folder / f"trim{trim}", f"decision_{self.runs}", text, ["dec", "lead_ps"])
         return measure.logic_level(values["dec"], vdd), values["lead_ps"] * 1e-12
 
