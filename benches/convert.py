@@ -8,8 +8,12 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
 from leaps.frontend import FrontEnd, conversions
-from leaps.model import Model, block_parameters
+from leaps.model import Model, block_parameters, fit_offsets
 from leaps.spice import bench_main, Corner, work_folder
+
+
+FITTED_CODES = (64, 192, 32, 224)
+HELD_OUT_CODES = (96, 160, 200)
 
 
 def main():
@@ -25,6 +29,26 @@ def main():
     print(f"trim_code = {trim}")
     print(f"residual_lsb = {abs(result.residual) / vdd * measure.CODES:.4f}")
     print(f"decisions = {front_end.runs}")
+
+    # the model's comparator offset, fitted to in-place flips at a few trial
+    # codes at this trim code. the model runs noiseless here, because
+    # ngspice's devices are silent in a transient
+    parameters = block_parameters(corner, folder / "model", noise=False)
+    parameters, flips, last = fit_offsets(front_end, parameters, trim, result.flips[trim], FITTED_CODES)
+    print(f"model_msb_offset_mv = {parameters.msb_offset * 1e3:.4f}")
+    for code, offset in sorted(parameters.offsets.items()):
+        print(f"model_offset_code{code}_mv = {offset * 1e3:.4f}")
+
+    # flips at codes left out of the fit, against the model's transitions
+    errors = []
+    for code in HELD_OUT_CODES:
+        predicted = parameters.transition(code, trim)
+        last = front_end.flip(trim, predicted, last, code)
+        errors.append(predicted - last.level)
+        print(f"heldout_code{code}_level_mv = {last.level * 1e3:.4f}")
+        print(f"heldout_code{code}_error_mv = {errors[-1] * 1e3:.4f}")
+    print(f"heldout_error_mv = {max(abs(error) for error in errors) * 1e3:.4f}")
+    print(f"fit_decisions = {front_end.runs - result.probes}")
 
     # four runs of two back-to-back conversions, each with a large input
     # change between them
@@ -43,11 +67,7 @@ def main():
         print(f"level{index}_error_lsb = {measure.code_error_lsb(vin, vdd, code):.4f}")
     print(f"error_lsb = {measure.worst_code_error_lsb(levels, vdd, codes):.4f}")
 
-    # the model, with the array and comparator of this corner
-    parameters = block_parameters(corner, folder / "model", result)
     model_codes = Model(folder / "model").convert(parameters, levels, trim, "levels")
-    print(f"model_offset_mv = {parameters.offset * 1e3:.4f}")
-    print(f"model_sigma_uv = {parameters.sigma * 1e6:.2f}")
     for index, code in enumerate(model_codes):
         print(f"model_level{index}_code = {code}")
     print(f"model_error_lsb = {max(abs(a - b) for a, b in zip(model_codes, codes))}")

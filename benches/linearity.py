@@ -19,6 +19,8 @@ def main():
     folder = work_folder()
     steps = int(os.environ.get("LEAPS_STEPS_PER_CODE", STEPS_PER_CODE))
 
+    # no comparator offset, which would move every transition alike, and the
+    # .noise estimate of the comparator noise
     parameters = block_parameters(corner, folder)
     first, step, levels = ramp_levels(corner.vdd, steps)
     codes = Model(folder / "model").convert(parameters, levels, TRIM_MIDDLE, "ramp")

@@ -28,7 +28,7 @@ def main():
     # the model keeps its kT/C noise, far below half an LSB at a bin centre
     parameters = Parameters(vdd=1.2, temperature=27.0,
                             capacitance={name: units * UNIT for name, units in GROUP_UNITS.items()},
-                            parasitic=TOP_PARASITIC, offset=0.0, sigma=0.0, seed=MODEL_SEED)
+                            parasitic=TOP_PARASITIC, msb_offset=0.0, sigma=0.0, seed=MODEL_SEED)
 
     program = compile_testbench(folder, "sar_ctrl_tb", CHECKING_SOURCES)
     output = run_testbench(program, parameters.plusargs() + [f"+stimulus_seed={STIMULUS_SEED}"], folder)

@@ -8,7 +8,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 import math
 import os
 
-from leaps.frontend import FrontEnd
+from leaps.frontend import MSB_TRIAL, TRIM_MIDDLE, FrontEnd
 from leaps.model import Model, block_parameters
 from leaps.spectrum import coherent_cycles, sndr_db
 from leaps.spice import bench_main, Corner, work_folder
@@ -24,9 +24,10 @@ def main():
     folder = work_folder()
     result = FrontEnd(corner, folder / "trim").trim_search()
 
-    # the comparator noise in the model is the .noise estimate, since ngspice's
-    # devices are silent in a transient
-    parameters = block_parameters(corner, folder / "model", result)
+    # one comparator offset, from the msb flip at the middle trim code, and the
+    # .noise estimate of the comparator noise, since ngspice's devices are
+    # silent in a transient
+    parameters = block_parameters(corner, folder / "model", {MSB_TRIAL: result.flips[TRIM_MIDDLE].level})
     samples = int(os.environ.get("LEAPS_SINE_SAMPLES", SAMPLES))
     cycles = coherent_cycles(FREQUENCY, RATE, samples)
     vdd = corner.vdd
@@ -37,7 +38,7 @@ def main():
     print(f"samples = {samples}")
     print(f"input_hz = {cycles * RATE / samples:.1f}")
     print(f"trim_code = {result.code}")
-    print(f"model_offset_mv = {parameters.offset * 1e3:.4f}")
+    print(f"model_offset_mv = {parameters.msb_offset * 1e3:.4f}")
     print(f"model_sigma_uv = {parameters.sigma * 1e6:.2f}")
     print(f"sndr_db = {sndr_db(codes, cycles):.2f}")
 

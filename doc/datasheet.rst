@@ -406,6 +406,8 @@ Verification
 
 Every row is judged by ``signoff run signoff/leaps.toml`` on the whole macro with cdac and refsw extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads. The logic runs as its RTL under ngspice's d_cosim with kit-cell output buffers, except in the energy bench, which runs its sg13g2 cell netlist. cdac and refsw have configurations of their own (signoff/cdac.toml, signoff/refsw.toml) with DRC, LVS and a row each on the extracted cell.
 
-The real-number model (model/leaps_frontend.sv) holds each group's capacitance and the parasitic on TOP, the comparator's in-place offset and its noise sigma, and the trim groups, and computes TOP's charge balance at each trial. It drives the same rtl/sar_ctrl.sv that is synthesised, under Icarus. Its parameters come from block runs that each bench makes at its own corner and sample: the cdac deck for the capacitances, the in-place trim search for the offset, and a .noise estimate of the comparator's input pair for the noise. ngspice's devices are silent in a transient, so every noise figure of the model rests on that estimate.
+The real-number model (model/leaps_frontend.sv) holds each group's capacitance and the parasitic on TOP, the comparator's in-place offset and its noise sigma, and the trim groups, and computes TOP's charge balance at each trial. It drives the same rtl/sar_ctrl.sv that is synthesised, under Icarus. Its parameters come from block runs that each bench makes at its own corner and sample: the cdac deck for the capacitances, in-place decisions for the offset, and a .noise estimate of the comparator's input pair for the noise. ngspice's devices are silent in a transient, so every noise figure of the model rests on that estimate.
+
+The comparator's offset at TOP depends on the trial code, because the drivers that hold the plates, and the kickback through their impedance, change from code to code. The MSB trial, the first decision after the drivers take the plates, sits apart from the others. The convert bench therefore fits the model at the trim code that its search found, from in-place flips at the MSB trial and at trial codes 64, 192, 32 and 224, each reached along its own search path with the bits above it as decided. The model gives code 128 the MSB offset and every other trial an offset linear in the trial code between the fitted codes, held at the end ones beyond them. Flips at codes 96, 160 and 200 are left out of the fit and printed against the model's transitions (convert.heldout_error_mv). For model_agreement the model runs without noise, because ngspice's devices are silent in a transient. The sndr bench takes one offset, from the MSB flip at trim code 16, and the linearity bench none, and both keep the noise estimate.
 
 The logic has a self-checking Icarus testbench around the model (tb/sar_ctrl_tb.sv: back-to-back conversions with START at random phases, PD in every cycle of a conversion, every sequencer state forced, and every DOUT checked against the model), a reset test that fails on any unknown output (tb/sar_ctrl_reset_tb.sv), and a routed run through the stock OpenROAD flow with slack read at the slow and fast Liberty corners with a 5% derate (benches/flow.py).

@@ -19,7 +19,7 @@ Findings
      - high
      - Offset taken on the comparator alone, with an ideal capacitor on TOP. In place the array sits behind driver resistance, and kickback and the refsw pedestal move the threshold by several LSB.
      - The offset is always taken in place on the whole front end, as the input level at which the MSB decision flips. Drivers have equal pull-up and pull-down strength (pMOS 3.2 times the nMOS width).
-     - convert (trim found in place, and model_agreement against the model fed by that offset), offset: built.
+     - convert (trim found in place, and model_agreement against the model fed by offsets from in-place flips at several trial codes), offset: built.
    * - R2
      - high
      - A trim on the integration nodes scales with Id/gm, so no fixed step meets 3 mV at ff_hot and the range at ss_cold.

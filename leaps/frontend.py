@@ -1,8 +1,8 @@
 """In-place decks of the whole macro: decisions of the front end and whole conversions.
 
 The front end runs inside the top level. For decisions the logic is replaced
-by a timed sequence through kit buffers on vddl, so a run stops after the msb
-decision. Whole conversions run the RTL under d_cosim.
+by a timed sequence through kit buffers on vddl, so a run stops after the
+decision of one trial code. Whole conversions run the RTL under d_cosim.
 """
 
 from dataclasses import dataclass
@@ -19,6 +19,7 @@ FLIP_TOLERANCE_LSB = 0.1
 DECISION_LEAD = 50e-9
 DECISION_WINDOW = 50e-9
 INTEGRATION_DROP = 0.1
+MSB_TRIAL = 0b1000_0000
 
 DOUT = [f"dout{k}" for k in range(7, -1, -1)]
 D_BITS = [f"d{k}" for k in range(7, -1, -1)]
@@ -54,12 +55,28 @@ def step_points(level, steps, bit, stop):
     return points
 
 
+def search_path(code):
+    """Trial codes of a search that reaches code, from the msb trial to that of code's lowest set bit.
+
+    The bits above the lowest set bit are those of code, as if each had been
+    decided so.
+    """
+    if not isinstance(code, int) or not 0 < code < measure.CODES:
+        raise measure.MeasureError(f"trial code must be from 1 to {measure.CODES - 1}, got {code!r}")
+    lowest = (code & -code).bit_length() - 1
+    return tuple((code >> bit << bit) | (1 << bit) for bit in range(measure.BITS - 1, lowest - 1, -1))
+
+
 @dataclass
 class Sequence:
-    """Timing of a front-end run, counted in clock rises from the first track edge."""
+    """Timing of a front-end run, counted in clock rises from the first track edge.
+
+    The first trial code is loaded with sample at rise 2 and decided in cycle
+    3; each later one is loaded at the next rise and decided in its own cycle,
+    as sar_ctrl does.
+    """
     vdd: float
-    code: int = 0b1000_0000
-    compare_cycles: tuple = (3,)
+    trials: tuple = (0b1000_0000,)
     stop_cycle: float = 4.0
     origin: float = START_TIME
 
@@ -70,6 +87,10 @@ class Sequence:
     @property
     def stop(self):
         return self.rise(self.stop_cycle)
+
+    @property
+    def compare_cycles(self):
+        return tuple(3 + index for index in range(len(self.trials)))
 
     def stand_in(self):
         """sar_ctrl replaced by bench sources and kit buffers on vddl."""
@@ -83,7 +104,8 @@ class Sequence:
         ]
         windows = [(self.rise(c) + PERIOD / 2, self.rise(c + 1)) for c in self.compare_cycles]
         lines.append(f"vckc ckc_s vss {pwl(pulse_points(vdd, windows, stop))}")
-        steps = [(self.rise(2), self.code)]
+        loads = [self.rise(2)] + [self.rise(c) for c in self.compare_cycles[1:]]
+        steps = list(zip(loads, self.trials))
         for bit, name in enumerate(D_BITS):
             lines.append(f"v{name} {name}_s vss {pwl(step_points(vdd, steps, 7 - bit, stop))}")
         for name in ["track", "sample", "ckc"] + D_BITS:
@@ -157,32 +179,35 @@ class FrontEnd:
     def lsb(self):
         return self.corner.vdd / measure.CODES
 
-    def probe_deck(self, vin, trim, analysis, prints, saves):
-        """Deck of one msb decision, with the settled track phase as its operating point."""
+    def probe_deck(self, vin, trim, sequence, analysis, prints, saves):
+        """Deck of one decision, with the settled track phase as its operating point."""
         vdd = self.corner.vdd
         body = pin_drivers(vdd, trim, vin_source=f"vin vin_src 0 {vin:.9g}")
         if self.nodesets:
             body += "\n" + self.nodesets
-        return deck("leaps front-end decision", self.corner, body, self.sequence.stand_in(),
+        return deck("leaps front-end decision", self.corner, body, sequence.stand_in(),
                     saves, analysis, prints)
 
-    @property
-    def sequence(self):
-        sequence = Sequence(vdd=self.corner.vdd, origin=DECISION_LEAD - 2 * PERIOD)
-        sequence.stop_cycle = 3.5 + DECISION_WINDOW / PERIOD
+    def sequence(self, code=MSB_TRIAL):
+        """The search path to a trial code, ending a decision window after its decision."""
+        sequence = Sequence(vdd=self.corner.vdd, trials=search_path(code),
+                            origin=DECISION_LEAD - 2 * PERIOD)
+        sequence.stop_cycle = sequence.compare_cycles[-1] + 0.5 + DECISION_WINDOW / PERIOD
         return sequence
 
     def settle(self):
         """Nodesets from the operating point at mid-scale, shared by every probe.
 
         Without them each probe's operating point takes some 1,400 Newton
-        iterations of gmin stepping.
+        iterations of gmin stepping. Every search path is the same up to
+        rise 2, so one set serves all trial codes.
         """
-        text = self.probe_deck(self.corner.vdd / 2, TRIM_MIDDLE, "op", ["print all"], ["all"])
+        text = self.probe_deck(self.corner.vdd / 2, TRIM_MIDDLE, self.sequence(), "op",
+                               ["print all"], ["all"])
         self.nodesets = nodesets(run_log(self.folder, "operating_point", text))
 
-    def probe(self, vin, trim):
-        """The msb decision at vin (1 keeps the bit) and the integration lead.
+    def probe(self, vin, trim, code=MSB_TRIAL):
+        """The decision at a trial code at vin (1 keeps the bit) and the integration lead.
 
         The run begins just before rise 2 and ends once the decision is
         latched. The lead is the time by which int_n reaches a drop of a
@@ -191,8 +216,8 @@ class FrontEnd:
         if self.nodesets is None:
             self.settle()
         vdd = self.corner.vdd
-        sequence = self.sequence
-        decide = sequence.rise(3) + PERIOD / 2
+        sequence = self.sequence(code)
+        decide = sequence.rise(sequence.compare_cycles[-1]) + PERIOD / 2
         level = (1 - INTEGRATION_DROP) * vdd
         prints = measure_at("dec", "xdut.dec", sequence.stop - 1e-9)
         for side in ("p", "n"):
@@ -200,15 +225,16 @@ class FrontEnd:
         # the difference is taken in ngspice, because echo keeps only six digits of each time
         prints += ["let lead_ps = (t_n - t_p) * 1e12", 'echo "lead_ps = $&lead_ps"']
         self.runs += 1
-        text = self.probe_deck(vin, trim, f"tran 1n {sequence.stop:.6g} 0 20n", prints,
+        text = self.probe_deck(vin, trim, sequence, f"tran 1n {sequence.stop:.6g} 0 20n", prints,
                                ["v(xdut.dec)", "v(xdut.xcomp.int_p)", "v(xdut.xcomp.int_n)"])
-        values = run_deck(self.folder / f"trim{trim}", f"decision_{self.runs}", text, ["dec", "lead_ps"])
+        folder = self.folder / (f"trim{trim}" if code == MSB_TRIAL else f"trim{trim}_code{code}")
+        values = run_deck(folder, f"decision_{self.runs}", text, ["dec", "lead_ps"])
         return measure.logic_level(values["dec"], vdd), values["lead_ps"] * 1e-12
 
-    def flip(self, trim, guess, last=None):
-        """Input level at which the msb decision flips, at one trim code."""
+    def flip(self, trim, guess, last=None, code=MSB_TRIAL):
+        """Input level at which the decision at a trial code flips, at one trim code."""
         return search.flip_level(
-            lambda vin: self.probe(vin, trim), guess, step=self.lsb,
+            lambda vin: self.probe(vin, trim, code), guess, step=self.lsb,
             tolerance=FLIP_TOLERANCE_LSB * self.lsb,
             figure_at_flip=last.figure if last else 0.0, slope=last.slope if last else None)
 

@@ -131,6 +131,7 @@ class TrimResult:
     residual: float
     offsets: dict
     probes: int
+    flips: dict
 
 
 def trim_search(flip_at, middle, codes, step_guess, start_code):
@@ -142,12 +143,14 @@ def trim_search(flip_at, middle, codes, step_guess, start_code):
     for one code, its sign included.
     """
     offsets = {}
+    flips = {}
     probes = 0
     last = None
 
     def measure_code(code, guess):
         nonlocal last, probes
         last = flip_at(code, guess, last)
+        flips[code] = last
         probes += last.probes
         offsets[code] = last.level - middle
         return offsets[code]
@@ -180,4 +183,4 @@ def trim_search(flip_at, middle, codes, step_guess, start_code):
         code = toward
 
     best = min(offsets, key=lambda c: abs(offsets[c]))
-    return TrimResult(code=best, residual=offsets[best], offsets=offsets, probes=probes)
+    return TrimResult(code=best, residual=offsets[best], offsets=offsets, probes=probes, flips=flips)

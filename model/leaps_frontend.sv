@@ -11,6 +11,7 @@ module leaps_frontend (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam logic [4:0] TRIM_MIDDLE = 5'd16;
+    localparam int MAX_OFFSETS = 32;
 
     // block parameters
     real    vdd;
@@ -18,8 +19,12 @@ module leaps_frontend (
     real    c_bit [0:8];
     real    c_trim [0:4];
     real    c_top;
-    real    offset;
+    real    msb_offset;
+    integer offsets;
+    integer offset_code [0:MAX_OFFSETS-1];
+    real    offset [0:MAX_OFFSETS-1];
     real    sigma;
+    integer sampling_noise;
     integer seed;
 
     // input, set by the testbench
@@ -28,10 +33,30 @@ module leaps_frontend (
     real    charge;
     real    top;
 
+    // plusargs are read as text and scanned, because $value$plusargs only
+    // warns of a garbled number and returns it as 0
+    function automatic string read_text(input string name);
+        string text;
+        if (!$value$plusargs({name, "=%s"}, text))
+            $fatal(1, "leaps_frontend: +%s missing", name);
+        return text;
+    endfunction
+
     function automatic real read_real(input string name);
         real value;
-        if (!$value$plusargs({name, "=%g"}, value))
-            $fatal(1, "leaps_frontend: +%s missing", name);
+        string rest;
+        string text = read_text(name);
+        if ($sscanf(text, "%g%s", value, rest) != 1)
+            $fatal(1, "leaps_frontend: +%s=%s is not a number", name, text);
+        return value;
+    endfunction
+
+    function automatic integer read_integer(input string name);
+        integer value;
+        string rest;
+        string text = read_text(name);
+        if ($sscanf(text, "%d%s", value, rest) != 1 || $isunknown(value))
+            $fatal(1, "leaps_frontend: +%s=%s is not an integer", name, text);
         return value;
     endfunction
 
@@ -42,11 +67,21 @@ module leaps_frontend (
             c_bit[k] = read_real($sformatf("c_b%0d", k));
         for (int j = 0; j <= 4; j++)
             c_trim[j] = read_real($sformatf("c_t%0d", j));
-        c_top  = read_real("c_top");
-        offset = read_real("offset");
-        sigma  = read_real("sigma");
-        if (!$value$plusargs("seed=%d", seed))
-            $fatal(1, "leaps_frontend: +seed missing");
+        c_top = read_real("c_top");
+        msb_offset = read_real("msb_offset");
+        offsets = read_integer("offsets");
+        if (offsets < 0 || offsets > MAX_OFFSETS)
+            $fatal(1, "leaps_frontend: +offsets=%0d, not 0 to %0d", offsets, MAX_OFFSETS);
+        for (int k = 0; k < offsets; k++) begin
+            offset_code[k] = read_integer($sformatf("offset_code%0d", k));
+            offset[k] = read_real($sformatf("offset%0d", k));
+            if (offset_code[k] < 1 || offset_code[k] > 255 || offset_code[k] == 128
+                || (k > 0 && offset_code[k] <= offset_code[k - 1]))
+                $fatal(1, "leaps_frontend: offset codes must rise from 1 to 255, without 128");
+        end
+        sigma = read_real("sigma");
+        sampling_noise = read_integer("sampling_noise");
+        seed = read_integer("seed");
         vin    = 0.0;
         charge = 0.0;
         top    = 0.0;
@@ -83,8 +118,24 @@ module leaps_frontend (
         return (q + driven) / total();
     endfunction
 
-    function automatic logic below(input real level);
-        return level - vdd + offset < 0.0;
+    // comparator offset at top. the msb trial, the first decision, has its
+    // own. the others are linear in the trial code between the fitted codes
+    // and held at the end ones beyond them
+    function automatic real offset_at(input logic [7:0] code);
+        int trial = code;
+        if (trial == 128 || offsets == 0)
+            return msb_offset;
+        if (trial <= offset_code[0])
+            return offset[0];
+        for (int k = 1; k < offsets; k++)
+            if (trial <= offset_code[k])
+                return offset[k - 1] + (offset[k] - offset[k - 1]) * (trial - offset_code[k - 1])
+                                       / (offset_code[k] - offset_code[k - 1]);
+        return offset[offsets - 1];
+    endfunction
+
+    function automatic logic below(input real level, input logic [7:0] code);
+        return level - vdd + offset_at(code) < 0.0;
     endfunction
 
     // code of a noiseless conversion, for checking the logic
@@ -93,7 +144,7 @@ module leaps_frontend (
         logic [7:0] code = 8'd0;
         for (int bit_index = 7; bit_index >= 0; bit_index--) begin
             code[bit_index] = 1'b1;
-            code[bit_index] = below(top_at(q, code, trim_code));
+            code[bit_index] = below(top_at(q, code, trim_code), code);
         end
         return code;
     endfunction
@@ -103,8 +154,11 @@ module leaps_frontend (
     endfunction
 
     // sampling: refsw opens and freezes the charge with its kT/C noise
-    always @(posedge sample)
-        charge = tracked_charge(vin) + gaussian() * $sqrt(BOLTZMANN * (temperature + 273.15) * total());
+    always @(posedge sample) begin
+        charge = tracked_charge(vin);
+        if (sampling_noise)
+            charge += gaussian() * $sqrt(BOLTZMANN * (temperature + 273.15) * total());
+    end
 
     always @(negedge sample)
         top = vdd;
@@ -112,7 +166,7 @@ module leaps_frontend (
     // decision: the comparator evaluates on the rise of ckc and its latch holds
     always @(posedge ckc) begin
         top = top_at(charge, d, trim);
-        dec = below(top + gaussian() * sigma);
+        dec = below(top + gaussian() * sigma, d);
     end
 
 endmodule
