@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
-from leaps.frontend import DOUT, EDGE, PERIOD, FrontEnd, deck, pin_drivers, pwl
+from leaps.frontend import CORE_DUT, SUPPLIES, SUPPLY_METERS, DOUT, EDGE, PERIOD, FrontEnd, deck, pin_drivers, pwl
 from leaps.spice import COSIM_LOGIC, Corner, bench_main, read_wrdata, run_deck, work_folder
 
 RAMP_END = 1e-6
@@ -17,7 +17,6 @@ SLEEP_WINDOW = 2e-6
 RISE_MARGIN = 5e-9
 RESET_LOW = 0.2
 SPLIT_TOLERANCE = 0.02
-BLOCKS = ("refsw", "bpswitch", "comparator", "logic")
 
 
 def main():
@@ -58,24 +57,25 @@ def main():
     # netlist stopped ngspice at clock and supply edges in every corner
     # (doc/failures/wake-stalls.rst). rst_n comes from pwrsw's transistors,
     # so its hold while vddl rises is still checked here
-    block_currents = [f"i(v.xdut.v{block})" for block in BLOCKS]
+    # the core, with each block's supply through a source of its own
+    body += "\n" + SUPPLY_METERS
+    block_currents = [f"i(v{name})" for name in SUPPLIES]
     nodes = ["i(vdd)", *block_currents, "v(xdut.rst_n)", "v(xdut.track)"] + [f"v({name})" for name in DOUT]
     text = deck("leaps power-down and wake-up", corner, body, f".include {COSIM_LOGIC}", nodes,
-                f"tran 1n {stop:.6g} 0 10n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'])
+                f"tran 1n {stop:.6g} 0 10n", [f"wrdata waves.txt {' '.join(nodes)}", 'echo "written = 1"'],
+                dut=CORE_DUT)
     run_deck(folder, "powerdown", text, ["written"])
     times, columns = read_wrdata(folder / "waves.txt", len(nodes))
-    current, blocks = columns[0], columns[1:len(BLOCKS) + 1]
-    reset, track, *bits = columns[len(BLOCKS) + 1:]
+    current, blocks = columns[0], columns[1:len(SUPPLIES) + 1]
+    reset, track, *bits = columns[len(SUPPLIES) + 1:]
 
     # sleep current at the pin and through each block's own supply source
     sleep = (second_release - SLEEP_WINDOW, second_release)
     supply = [-value for value in current]
     idd = measure.average_current_na(times, supply, *sleep)
-    shares = {block: measure.average_current_na(times, column, *sleep) for block, column in zip(BLOCKS, blocks)}
+    shares = {name: measure.average_current_na(times, column, *sleep) for name, column in zip(SUPPLIES, blocks)}
     if abs(sum(shares.values()) - idd) > SPLIT_TOLERANCE * abs(idd):
-        print(f"powerdown: the blocks sum to {sum(shares.values()):.3f} nA against {idd:.3f} nA at the pin",
-              file=sys.stderr)
-        return
+        raise measure.MeasureError(f"the blocks sum to {sum(shares.values()):.3f} nA against {idd:.3f} nA at the pin")
     print(f"idd_na = {idd:.3f}")
     for block, share in shares.items():
         print(f"idd_{block}_na = {share:.3f}")

@@ -13,6 +13,7 @@ from leaps.spice import TOP_LEVEL, bench_main, Corner, run_deck, work_folder
 
 WAVES = "stress_waves.txt"
 CLOCK_START = 400e-9
+RAMP_END = 50e-9
 PD_DELAY = 200e-9
 PD_LENGTH = 2e-6
 INPUT_EDGE = 1e-9
@@ -72,6 +73,11 @@ def build_deck(corner, schedule, nodes):
     body = pin_drivers(vdd, TRIM_MIDDLE, pd_points=pd, clk_start=CLOCK_START,
                        start_points=[(0, vdd), (stop, vdd)],
                        vin_source=f"vin vin_src 0 {pwl(vin)}")
+
+    # vdd ramps up with pd high, as the datasheet asks, so the run needs no
+    # operating point of the sleep state. that one failed at ss_cold once
+    # refsw was redrawn, with every node at nan and no node to blame
+    body = body.replace(f"vdd vdd 0 {vdd}", f"vdd vdd 0 {pwl([(0, 0), (RAMP_END, vdd), (stop, vdd)])}")
     vectors = [f"v({node})" for node in nodes]
     prints = ["set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES} {' '.join(vectors)}"]
     return deck("leaps device stress", corner, body, f".include {COSIM_LOGIC}", vectors,

@@ -14,6 +14,8 @@ PERIOD = 1 / 1.2e6
 EDGE = 0.1e-9
 START_TIME = 200e-9
 TRIM_MIDDLE = 16
+# the code that bpswitch holds on the trim plates while the tgs are on
+TRIM_SAMPLED = 21
 TRIM_CODES = 32
 FLIP_TOLERANCE_LSB = 0.1
 DECISION_LEAD = 50e-9
@@ -142,8 +144,14 @@ def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vi
 DUT = ("xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0 "
        "dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc")
 
+# the core's supply ports, each fed from vdd through a 0 v bench source
+SUPPLIES = ("reference", "switch", "comparator", "power")
+CORE_DUT = ("xdut " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 vin clk start pd "
+            "trim4 trim3 trim2 trim1 trim0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_core")
+SUPPLY_METERS = "\n".join(f"v{name} vdd vdd_{name} 0" for name in SUPPLIES)
 
-def deck(title, corner, body, logic, saves, analysis, prints):
+
+def deck(title, corner, body, logic, saves, analysis, prints, dut=DUT):
     control = ["set num_threads=1", f"save {' '.join(saves)}", analysis] + prints
     return "\n".join([
         title,
@@ -153,7 +161,7 @@ def deck(title, corner, body, logic, saves, analysis, prints):
         f".include {TOP_LEVEL}",
         logic,
         body,
-        DUT,
+        dut,
         ".control",
         *control,
         ".endc",

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .cdac import SEARCH_GROUPS, TRIM_GROUPS, group_capacitances
-from .frontend import MSB_TRIAL, TRIM_MIDDLE
+from .frontend import MSB_TRIAL, TRIM_MIDDLE, TRIM_SAMPLED
 from .logic import compile_testbench, run_tool
 from .measure import CODES, MeasureError
 from .noise import bench_sigma
@@ -35,7 +35,7 @@ def _top(capacitance, parasitic, vdd, level, code, trim):
     for bit, name in enumerate(reversed(SEARCH_GROUPS[:-1])):
         driven += capacitance[name] * ((code >> bit) & 1)
     for bit, name in enumerate(reversed(TRIM_GROUPS)):
-        driven += capacitance[name] * (((trim >> bit) & 1) - ((TRIM_MIDDLE >> bit) & 1))
+        driven += capacitance[name] * (((trim >> bit) & 1) - ((TRIM_SAMPLED >> bit) & 1))
     top = vdd + (driven * vdd - search * level) / total
     return top, search / total
 

@@ -10,7 +10,8 @@ module leaps_frontend (
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
-    localparam logic [4:0] TRIM_MIDDLE = 5'd16;
+    // bpswitch holds the trim plates at code 21 while the tgs are on
+    localparam logic [4:0] TRIM_SAMPLED = 5'd21;
     localparam int MAX_OFFSETS = 32;
 
     // block parameters
@@ -98,13 +99,13 @@ module leaps_frontend (
     endfunction
 
     // charge on top while it is held at vdd: search plates at the input,
-    // trim plates at the middle code
+    // trim plates at the sampling code
     function automatic real tracked_charge(input real level);
         real q = c_top * vdd;
         for (int k = 0; k <= 8; k++)
             q += c_bit[k] * (vdd - level);
         for (int j = 0; j <= 4; j++)
-            q += c_trim[j] * (vdd - TRIM_MIDDLE[j] * vdd);
+            q += c_trim[j] * (vdd - TRIM_SAMPLED[j] * vdd);
         return q;
     endfunction
 

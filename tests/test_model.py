@@ -3,7 +3,7 @@ import math
 import pytest
 
 from leaps.cdac import GROUP_UNITS
-from leaps.frontend import search_path
+from leaps.frontend import TRIM_SAMPLED, search_path
 from leaps.measure import MeasureError, ideal_levels
 from leaps.model import (Model, Parameters, comparator_offset, fit_offsets, offset_at, read_codes,
                          transition_level)
@@ -23,24 +23,26 @@ def test_offset_at_top_from_the_flip_level():
     capacitance = ideal()
     total = sum(capacitance.values()) + PARASITIC
     search = 256 * UNIT
-    assert comparator_offset(capacitance, PARASITIC, VDD, VDD / 2) == pytest.approx(0, abs=1e-15)
+    assert comparator_offset(capacitance, PARASITIC, VDD, VDD / 2, 128, TRIM_SAMPLED) == pytest.approx(0, abs=1e-15)
     # a flip 4 mV high means the comparator needs top 4 mV lower, scaled by the array's share of top
-    assert comparator_offset(capacitance, PARASITIC, VDD, VDD / 2 + 4e-3) == pytest.approx(4e-3 * search / total)
-    assert comparator_offset(capacitance, PARASITIC, VDD, VDD / 2 - 4e-3) == pytest.approx(-4e-3 * search / total)
+    assert comparator_offset(capacitance, PARASITIC, VDD, VDD / 2 + 4e-3, 128, TRIM_SAMPLED) == pytest.approx(4e-3 * search / total)
+    assert comparator_offset(capacitance, PARASITIC, VDD, VDD / 2 - 4e-3, 128, TRIM_SAMPLED) == pytest.approx(-4e-3 * search / total)
 
 
 def test_offset_follows_the_msb_weight():
     # an msb one unit short flips at half a unit below vdd / 2 with no comparator offset
     capacitance = dict(ideal(), b8=127 * UNIT)
-    assert comparator_offset(capacitance, PARASITIC, VDD, 127 / 255 * VDD) == pytest.approx(0, abs=1e-12)
+    assert comparator_offset(capacitance, PARASITIC, VDD, 127 / 255 * VDD, 128, TRIM_SAMPLED) == pytest.approx(0, abs=1e-12)
 
 
 def test_offset_at_other_trial_and_trim_codes():
     capacitance = ideal()
-    assert comparator_offset(capacitance, PARASITIC, VDD, 64 / 256 * VDD, 64) == pytest.approx(0, abs=1e-15)
-    assert comparator_offset(capacitance, PARASITIC, VDD, 201 / 256 * VDD, 201) == pytest.approx(0, abs=1e-15)
-    # trim code 18 adds the one-unit t1 plate to the middle code, so the flip moves up one LSB
-    assert comparator_offset(capacitance, PARASITIC, VDD, 129 / 256 * VDD, 128, 18) == pytest.approx(0, abs=1e-15)
+    assert comparator_offset(capacitance, PARASITIC, VDD, 64 / 256 * VDD, 64, TRIM_SAMPLED) == pytest.approx(0, abs=1e-15)
+    assert comparator_offset(capacitance, PARASITIC, VDD, 201 / 256 * VDD, 201, TRIM_SAMPLED) == pytest.approx(0, abs=1e-15)
+    # trim code 23 adds the one-unit t1 plate to the sampled code 21, so the flip moves up one LSB
+    assert comparator_offset(capacitance, PARASITIC, VDD, 129 / 256 * VDD, 128, 23) == pytest.approx(0, abs=1e-15)
+    # the middle code 16 takes t2 and t0 off it, 2.5 units, so the flip moves down 2.5 LSB
+    assert comparator_offset(capacitance, PARASITIC, VDD, 125.5 / 256 * VDD, 128, 16) == pytest.approx(0, abs=1e-15)
 
 
 @pytest.mark.parametrize("code, trim", [(128, 16), (64, 11), (224, 20), (1, 0), (255, 31)])
@@ -137,7 +139,7 @@ def test_ideal_model_gives_the_ideal_codes(tmp_path):
     parameters = Parameters(vdd=VDD, temperature=27.0, capacitance=ideal(), parasitic=PARASITIC,
                             msb_offset=0.0, sigma=0.0, seed=1)
     levels = ideal_levels(VDD)
-    codes = Model(tmp_path).convert(parameters, levels, 16, "levels")
+    codes = Model(tmp_path).convert(parameters, levels, TRIM_SAMPLED, "levels")
     assert codes == [math.floor(256 * level / VDD) for level in levels]
 
 
@@ -148,7 +150,7 @@ def test_offset_shifts_the_codes(tmp_path):
     parameters = Parameters(vdd=VDD, temperature=27.0, capacitance=capacitance, parasitic=PARASITIC,
                             msb_offset=2 * VDD / 256 * share, sigma=0.0, seed=1)
     levels = [(code + 0.5) * VDD / 256 for code in (40, 128, 200)]
-    assert Model(tmp_path).convert(parameters, levels, 16, "shift") == [38, 126, 198]
+    assert Model(tmp_path).convert(parameters, levels, TRIM_SAMPLED, "shift") == [38, 126, 198]
 
 
 def test_model_transitions_match_the_offset_equation(tmp_path):
