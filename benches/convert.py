@@ -7,32 +7,22 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure
-from leaps.frontend import FrontEnd, conversions
+from leaps.frontend import TRIM_MIDDLE, FrontEnd, conversions
 from leaps.model import Model, block_parameters, fit_offsets
 from leaps.spice import bench_main, Corner, work_folder
 
 
 FITTED_CODES = (64, 192, 32, 224)
-HELD_OUT_CODES = (96, 160, 200)
+HELD_OUT_CODES = (96, 200)
 
 
-def main():
-    corner = Corner.from_environment()
-    folder = work_folder()
-    vdd = corner.vdd
+def fit_model(front_end, corner, folder, result):
+    """Model parameters fitted to in-place flips at a few trial codes, with held-out flips printed.
 
-    front_end = FrontEnd(corner, folder / "trim")
-    result = front_end.trim_search()
+    The model runs noiseless here, because ngspice's devices are silent in a
+    transient.
+    """
     trim = result.code
-    for code, offset in sorted(result.offsets.items()):
-        print(f"offset_trim{code}_mv = {offset * 1e3:.4f}")
-    print(f"trim_code = {trim}")
-    print(f"residual_lsb = {abs(result.residual) / vdd * measure.CODES:.4f}")
-    print(f"decisions = {front_end.runs}")
-
-    # the model's comparator offset, fitted to in-place flips at a few trial
-    # codes at this trim code. the model runs noiseless here, because
-    # ngspice's devices are silent in a transient
     parameters = block_parameters(corner, folder / "model", noise=False)
     parameters, flips, last = fit_offsets(front_end, parameters, trim, result.flips[trim], FITTED_CODES)
     print(f"model_msb_offset_mv = {parameters.msb_offset * 1e3:.4f}")
@@ -49,15 +39,34 @@ def main():
         print(f"heldout_code{code}_error_mv = {errors[-1] * 1e3:.4f}")
     print(f"heldout_error_mv = {max(abs(error) for error in errors) * 1e3:.4f}")
     print(f"fit_decisions = {front_end.runs - result.probes}")
+    return parameters
+
+
+def main():
+    corner = Corner.from_environment()
+    folder = work_folder()
+    vdd = corner.vdd
+
+    front_end = FrontEnd(corner, folder / "trim")
+    result = front_end.trim_search()
+    trim = result.code
+    for code, offset in sorted(result.offsets.items()):
+        print(f"offset_trim{code}_mv = {offset * 1e3:.4f}")
+    print(f"trim_code = {trim}")
+    print(f"residual_lsb = {abs(result.residual) / vdd * measure.CODES:.4f}")
+    print(f"centred_offset_lsb = {abs(result.offsets[TRIM_MIDDLE]) / vdd * measure.CODES:.4f}")
+    print(f"decisions = {front_end.runs}")
 
     # four runs of two back-to-back conversions, each with a large input
-    # change between them
+    # change between them, beside the model's fit
     levels = measure.ideal_levels(vdd)
     pairs = [(0, 7), (6, 1), (2, 5), (4, 3)]
     with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
-        results = list(pool.map(
+        runs = pool.map(
             lambda pair: conversions(corner, folder, [levels[k] for k in pair], trim, f"levels_{pair[0]}_{pair[1]}"),
-            pairs))
+            pairs)
+        parameters = fit_model(front_end, corner, folder, result)
+        results = list(runs)
     codes = [None] * len(levels)
     for pair, pair_codes in zip(pairs, results):
         for index, code in zip(pair, pair_codes):

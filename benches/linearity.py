@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
-from leaps.frontend import TRIM_MIDDLE
+from leaps.frontend import TRIM_SAMPLED
 from leaps.linearity import dnl_inl, ramp_levels, worst
 from leaps.model import Model, block_parameters
 from leaps.spice import bench_main, Corner, work_folder
@@ -19,11 +19,12 @@ def main():
     folder = work_folder()
     steps = int(os.environ.get("LEAPS_STEPS_PER_CODE", STEPS_PER_CODE))
 
-    # no comparator offset, which would move every transition alike, and the
-    # .noise estimate of the comparator noise
+    # no comparator offset and the trim plates left at their sampling code,
+    # either of which would move every transition alike, and the .noise
+    # estimate of the comparator noise
     parameters = block_parameters(corner, folder)
     first, step, levels = ramp_levels(corner.vdd, steps)
-    codes = Model(folder / "model").convert(parameters, levels, TRIM_MIDDLE, "ramp")
+    codes = Model(folder / "model").convert(parameters, levels, TRIM_SAMPLED, "ramp")
     dnl, inl = dnl_inl(codes, first, step)
 
     print(f"steps_per_code = {steps}")

@@ -54,7 +54,8 @@ xhbn hold precharging vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhap hold_m switch_on vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xhbp hold precharging hold_m vdd sg13_hv_pmos w=1u l=0.4u ng=1
 * no cap on hold_m: it floats in sleep, and a mim's 55 mohm series resistor
-* on a node that only off devices reach failed the operating point
+* on a node that only off devices reach made gmin and source stepping fail
+* on the block's own operating point
 
 * bottom-plate driver
 xbbn bottom_b hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1

@@ -17,7 +17,7 @@ module sar_ctrl_tb;
     localparam real    CHECK_DELAY = 1.0;
 
     localparam int CONVERSION_CYCLES   = 12;
-    localparam int TRIM_MIDDLE         = 16;
+    localparam int TRIM_SAMPLED        = 21;
     localparam int TRIM_COUNT          = 7;
     localparam int LIST_MAX            = 2048;
     localparam int RANDOM_START_EVENTS = 400;
@@ -30,7 +30,7 @@ module sar_ctrl_tb;
     logic       rst_n;
     logic       track, sample, ckc, dec, done, ready;
     logic [7:0] d, dout;
-    logic [4:0] trim = 5'(TRIM_MIDDLE);
+    logic [4:0] trim = 5'(TRIM_SAMPLED);
 
     sar_ctrl logic_core (
         .clk, .start, .rst_n, .dec,
@@ -107,11 +107,11 @@ module sar_ctrl_tb;
         real lsb = front_end.vdd / 256.0;
         real shift, level;
         int  code;
-        trim_codes = '{16, 0, 8, 15, 17, 24, 31};
+        trim_codes = '{21, 0, 8, 20, 22, 16, 31};
         for (int t = 0; t < TRIM_COUNT; t++) begin
-            shift = (trim_codes[t] - TRIM_MIDDLE) / 2.0;
-            // the ends are clear of every transition only within one step of the middle
-            if (trim_codes[t] >= TRIM_MIDDLE - 1 && trim_codes[t] <= TRIM_MIDDLE + 1) begin
+            shift = (trim_codes[t] - TRIM_SAMPLED) / 2.0;
+            // the ends are clear of every transition only within one step of the sampled code
+            if (trim_codes[t] >= TRIM_SAMPLED - 1 && trim_codes[t] <= TRIM_SAMPLED + 1) begin
                 add_level(0.0, trim_codes[t], 0);
                 add_level(front_end.vdd, trim_codes[t], 255);
             end
