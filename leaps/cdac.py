@@ -10,14 +10,18 @@ TRIM_GROUPS = [name for name in GROUP_UNITS if name.startswith("t")]
 DECK = ROOT / "benches" / "cdac.sp"
 
 
-def group_capacitances(corner, folder):
+def group_capacitances(corner, folder, options=None):
     """Each group's capacitance and top's parasitic to vss, in farads, at a corner and sample.
 
     The deck is the cdac bench's own. signoff supplies models and cells to a
-    deck bench, so they are included here after its title.
+    deck bench, so they are included here after its title. options, an
+    .option line, follows them and so overrides the header's.
     """
     title, _, body = DECK.read_text().partition("\n")
-    text = "\n".join([title, f".include {corner.header}", f".include {corner.netlist}", body])
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    if options:
+        lines.append(options)
+    text = "\n".join(lines + [body])
     groups = SEARCH_GROUPS + TRIM_GROUPS
     names = [f"c_{name}_ff" for name in groups] + ["c_top_parasitic_ff"]
     values = run_deck(folder, "cdac", text, names)
