@@ -123,25 +123,25 @@ def hold_deck(corner, settled):
     after = f"from={rise(2) - EDGE:.6g}"
     prints = [
         f"meas tran supply_v find v(vdd) at={rise(2):.6g}",
-        f"meas tran top_before_v find v(xdut.top) at={rise(2) - 20e-9:.6g}",
-        f"meas tran t_release when v(xdut.released)={half} rise=1 {after}",
-        f"meas tran t_boosted when v(xdut.boosted)={half} rise=1 {after}",
-        f"meas tran top_release_v find v(xdut.top) when v(xdut.released)={half} rise=1 {after}",
+        f"meas tran top_before_v find v(xdut.xcore.top) at={rise(2) - 20e-9:.6g}",
+        f"meas tran t_release when v(xdut.xcore.released)={half} rise=1 {after}",
+        f"meas tran t_boosted when v(xdut.xcore.boosted)={half} rise=1 {after}",
+        f"meas tran top_release_v find v(xdut.xcore.top) when v(xdut.xcore.released)={half} rise=1 {after}",
     ]
     names = ["supply_v", "top_before_v", "t_release", "t_boosted", "top_release_v"]
     for group in GROUPS:
-        prints.append(f"meas tran {group}_release_v find v(xdut.{group}) when v(xdut.released)={half} rise=1 {after}")
+        prints.append(f"meas tran {group}_release_v find v(xdut.xcore.{group}) when v(xdut.xcore.released)={half} rise=1 {after}")
         names.append(f"{group}_release_v")
     for label, time in times.items():
-        prints.append(f"meas tran top_{label}_v find v(xdut.top) at={time:.6g}")
+        prints.append(f"meas tran top_{label}_v find v(xdut.xcore.top) at={time:.6g}")
         names.append(f"top_{label}_v")
         for group in GROUPS:
-            prints.append(f"meas tran {group}_{label}_v find v(xdut.{group}) at={time:.6g}")
+            prints.append(f"meas tran {group}_{label}_v find v(xdut.xcore.{group}) at={time:.6g}")
             names.append(f"{group}_{label}_v")
-    saves = ["v(vdd)", "v(xdut.top)", "v(xdut.xref.well)", "v(xdut.released)", "v(xdut.boosted)"]
-    saves += [f"v(xdut.{group})" for group in GROUPS]
+    saves = ["v(vdd)", "v(xdut.xcore.top)", "v(xdut.xcore.xref.well)", "v(xdut.xcore.released)", "v(xdut.xcore.boosted)"]
+    saves += [f"v(xdut.xcore.{group})" for group in GROUPS]
     prints += ["set numdgt=12", f"print {' '.join(names)}",
-               f"wrdata {WAVES} v(xdut.xref.well) v(xdut.top)"]
+               f"wrdata {WAVES} v(xdut.xcore.xref.well) v(xdut.xcore.top)"]
     text = deck("leaps top-plate hold at 1.5 vdd", corner, body, stand_in(vdd), saves,
                 f"tran 1n {rise(11.1):.6g} 0 20n", prints)
     return text, names
