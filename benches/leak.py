@@ -1,46 +1,13 @@
 #!/usr/bin/env python3
 """TOP held at about 1.5 VDD for one search, against the level that its charge gives.
 
-VIN = 0 is sampled with the trial code 1000_0000 and trim code 16, so at rise 2
-the b8 plate steps by VDD and lifts TOP to about 1.5 VDD; with no decisions
-only leakage moves TOP until SAMPLE falls at rise 11. Three decks run side by
-side at the corner and sample:
-
-- hold: the whole macro with the logic replaced by timed sources. It gives
-  TOP and every plate at M1's release (refsw's released sense), once TOP is
-  held (rise 2 plus 0.6 period) and at the end of the hold, and the
-  boosted well against TOP over the hold.
-- cdac: the cdac bench's deck (leaps/cdac.py), each group's capacitance and
-  the array's parasitic on TOP.
-- loads: refsw and the comparator alone on a TOP driven by a source. From
-  the release to the boost, with TOP held at VDD, the charge that M1's
-  gate and the well couple onto TOP as they rise by about VDD; then, well
-  boosted and M1 off, TOP ramps from VDD to 1.5 VDD and the charge each
-  block takes is its load.
-
-C_total = C_b8 + ... + C_b0 + C_t4 + ... + C_t0 (cdac deck)
-        + the array's parasitic from TOP to VSS (cdac deck)
-        + refsw's load with M1 off and the well boosted (loads deck)
-        + the comparator's input with CKC low (loads deck)
-
-From the release TOP's charge stays, so the level it should hold is TOP at
-the release plus (sum of C_i times each plate's step, plus the boost's
-charge) over C_total. Any charge lost or gained while TOP rises or is held
-shows against that level. The bench fails when the lift per half b8 step is
-more than 1% off 2 C_b8 / C_total, and error_lsb is the distance of TOP from
-its expected level at the end of the hold, over that gain, in LSB.
-
-Why from the release and not from SAMPLE's rise: M1 is still on for 6 to
-14 ns after SAMPLE rises, and its turn-off leaves a pedestal of 4.7 to 7.6 mV
-on TOP (printed as pedestal_mv), part of it shared with VIN through the TGs,
-which are still closed. After the release M1's gate and the well rise by
-about VDD and couple another 12 to 15 fC onto TOP (injected_fc, 7 to 9 mV).
-Both are a fixed offset of every conversion, which the trim takes out, but
-together they put TOP's lift 2.3 to 2.6% above 2 C_b8 / C_total, so a check
-from SAMPLE's rise with capacitances alone failed a sound macro at ff_hot,
-ss_bcs and tt at 1.1 and 1.3 V. From the release on TOP is an island, and the boost's charge is a
-function of the end states of the gate, the well and TOP alone, so the loads
-deck measures it where no charge can be lost.
+C_total is the array's groups and its parasitic (cdac deck), refsw with M1 off
+and the well boosted, and the comparator's input with CKC low (loads deck).
+TOP's expected level counts from M1's release, plus each plate's step and the
+charge that M1's gate and the well couple on as they rise, which the loads
+deck measures with TOP held at VDD. The pedestal before the release and that
+coupling are fixed offsets that the trim takes out
+(doc/failures/leak-gain-blind.rst).
 """
 
 import sys
