@@ -98,10 +98,10 @@ One conversion takes twelve rising CLK edges (10 us at 1.2 MHz). START held high
      - Action
    * - 0, 1
      - rise 0
-     - TRACK: the transmission gates connect VIN to the nine search groups, the trim plates sit at code 16 and refsw holds TOP at VDD
+     - TRACK: the transmission gates connect VIN to the nine search groups, the trim plates sit at code 21 and refsw holds TOP at VDD
    * - 2
      - rise 2
-     - SAMPLE: refsw turns M1 off within 6 to 14 ns and its pump lifts the gate and well. The transmission gates open 11 to 17 ns after SAMPLE, so the bottom plates float with the sample. About 250 ns after SAMPLE (240 to 270 ns over corners) the drivers take the first trial code 1000_0000, and the trim plates go to TRIM[4:0]
+     - SAMPLE: refsw turns M1 off, and the transmission gates open once a level sense sees M1's gate up (RELEASED), so the bottom plates float with the sample. refsw then turns its precharge device off, lifts Cb's lower plate once both switches are sensed off, and raises BOOSTED once that plate is past about 0.75 VDD. With BOOSTED the drivers take the first trial code 1000_0000 and the trim plates go to TRIM[4:0]. Each event waits for a level sense of the one before, so no corner can reorder them
    * - 3
      - rise 3
      - TRACK falls
@@ -113,7 +113,7 @@ One conversion takes twelve rising CLK edges (10 us at 1.2 MHz). START held high
      - the SAR register takes DEC and sets the next trial bit
    * - 11
      - rise 11
-     - DOUT takes the result and DONE rises for one cycle. The bottom plates keep the final code, SAMPLE falls, and refsw turns on and lets its well down 160 to 440 ns later
+     - DOUT takes the result and DONE rises for one cycle. The bottom plates keep the final code, SAMPLE falls, and refsw turns M1 on and lets its well down once M1's gate is sensed low
 
 Timing
 ------
@@ -157,7 +157,7 @@ Power-down and wake-up
 
 PD high turns off the sg13_hv header that supplies the logic, asserts the logic reset within about 80 ns through the reset hold, and clamps every control and output low. All controls low is the sleep state of every block: refsw is on with its well and Cb precharged to VDD, the transmission gates are off, the bottom plates are at VSS and the comparator is in reset. The analog blocks stay on VDD, with minimum-width LV devices wherever they are off in sleep, so the sleep current is set by leakage.
 
-PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 38 ns (ff_hot) to 61 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up.
+PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 38 ns (ff_hot) to 61 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up. Until refsw's precharge device conducts, the boosted well charges through the p+ junctions of M1 and M2, which a fast ramp forward-biases: with a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with 0.83 V of forward bias (a stress probe run, schematic with cdac and refsw extracted). The stress bench therefore ramps VDD in 1 us and judges the run from the moment the well is within 1% of VDD, before PD falls.
 
 Offset trim
 -----------
