@@ -5,8 +5,6 @@ import csv
 import resource
 import sys
 
-import numpy as np
-
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import measure, stress
@@ -14,10 +12,7 @@ from leaps.frontend import COSIM_LOGIC, DOUT, DUT, EDGE, PERIOD, TRIM_MIDDLE, de
 from leaps.spice import TOP_LEVEL, bench_main, Corner, run_deck, work_folder
 
 WAVES = "stress_waves.txt"
-RAMP_END = 1e-6
-PD_RELEASE = 2e-6
-CLOCK_START = PD_RELEASE + 300e-9
-SETTLED = 0.99
+CLOCK_START = 400e-9
 PD_DELAY = 200e-9
 PD_LENGTH = 2e-6
 INPUT_EDGE = 1e-9
@@ -71,18 +66,12 @@ def build_deck(corner, schedule, nodes):
     stop = schedule.stop
     vin = [(0, 0.0), (schedule.step_up, 0.0), (schedule.step_up + INPUT_EDGE, vdd),
            (schedule.step_down, vdd), (schedule.step_down + INPUT_EDGE, 0.0), (stop, 0.0)]
-    pd = [(0, vdd), (PD_RELEASE, vdd), (PD_RELEASE + EDGE, 0.0),
+    pd = [(0, vdd), (100e-9, vdd), (100e-9 + EDGE, 0.0),
           (schedule.pd_high, 0.0), (schedule.pd_high + EDGE, vdd),
           (schedule.pd_low, vdd), (schedule.pd_low + EDGE, 0.0), (stop, 0.0)]
     body = pin_drivers(vdd, TRIM_MIDDLE, pd_points=pd, clk_start=CLOCK_START,
                        start_points=[(0, vdd), (stop, vdd)],
                        vin_source=f"vin vin_src 0 {pwl(vin)}")
-
-    # vdd ramps up with pd high, as the datasheet asks, so the run needs no
-    # operating point of the sleep state. that one failed at ss_cold once
-    # refsw was redrawn, with every node at nan and no node to blame
-    # (doc/failures/sleep-operating-point.rst)
-    body = body.replace(f"vdd vdd 0 {vdd}", f"vdd vdd 0 {pwl([(0, 0), (RAMP_END, vdd), (stop, vdd)])}")
     vectors = [f"v({node})" for node in nodes]
     prints = ["set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES} {' '.join(vectors)}"]
     return deck("leaps device stress", corner, body, f".include {COSIM_LOGIC}", vectors,
@@ -132,15 +121,6 @@ def main():
     if times[-1] < schedule.stop * 0.999:
         raise stress.StressError(f"{waves} ends at {times[-1]:.6g} s, before {schedule.stop:.6g} s")
 
-    # judged from the sleep state at full vdd, once the well has followed the
-    # ramp: until m2 conducts the well charges through the p+ junctions of m1
-    # and m2, which the power-up forward-biases
-    settled = stress.first_time_at_or_above(times, voltages[WELL], SETTLED * corner.vdd, RAMP_END)
-    if settled >= PD_RELEASE:
-        raise stress.StressError(f"the well reached {SETTLED} vdd only at {settled * 1e6:.3f} us, after pd fell")
-    first = int(np.searchsorted(times, settled))
-    times = times[first:]
-    voltages = {node: values[first:] for node, values in voltages.items()}
     results = stress.device_stress(flat.devices, times, voltages)
     write_table(folder / "stress.csv", results)
     worst = stress.least_margin(results)
@@ -173,7 +153,7 @@ def main():
         item = stress.least_margin(group)
         print(f"stress: {name[:-2]} at {item.device} {item.check}, {item.stress:.4f} V, "
               f"t = {item.time * 1e6:.4f} us", file=log)
-    print(f"stress: well over top least at t = {time * 1e6:.4f} us; judged from {settled * 1e6:.4f} us", file=log)
+    print(f"stress: well over top least at t = {time * 1e6:.4f} us", file=log)
     unchecked = ", ".join(f"{count} {kind}" for kind, count in sorted(flat.unchecked.items()))
     skipped = ", ".join(f"{count} {kind}" for kind, count in sorted(flat.skipped.items()))
     print(f"stress: not checked: {unchecked or 'none'}; logic and kit cells left out: "

@@ -157,7 +157,7 @@ Power-down and wake-up
 
 PD high turns off the sg13_hv header that supplies the logic, asserts the logic reset within about 80 ns through the reset hold, and clamps every control and output low. All controls low is the sleep state of every block: refsw is on with its well and Cb precharged to VDD, the transmission gates are off, the bottom plates are at VSS and the comparator is in reset. The analog blocks stay on VDD, with minimum-width LV devices wherever they are off in sleep, so the sleep current is set by leakage.
 
-PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 38 ns (ff_hot) to 61 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up. Until refsw's precharge device conducts, the boosted well charges through the p+ junctions of M1 and M2, which a fast ramp forward-biases: with a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with 0.83 V of forward bias (a stress probe run, schematic with cdac and refsw extracted). The stress bench therefore ramps VDD in 1 us and judges the run from the moment the well is within 1% of VDD, before PD falls.
+PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 38 ns (ff_hot) to 61 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up. Until refsw's precharge device conducts, the boosted well charges through the p+ junctions of M1 and M2, which a fast ramp forward-biases: with a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with 0.83 V of forward bias (a stress probe run on the schematic with cdac and refsw extracted, doc/failures/sleep-operating-point.rst). The current is that of the well's 3 pF, and it ends once M2 conducts.
 
 Offset trim
 -----------

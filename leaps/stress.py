@@ -376,11 +376,3 @@ def least_difference_while(times, high, low, enables, threshold):
         raise StressError(f"no value at {times[index]:.6g}")
     return float(difference[index]), float(times[index])
 
-
-def first_time_at_or_above(times, values, level, after):
-    """First sample time at or after `after` where values reach level."""
-    times, values = np.asarray(times, float), np.asarray(values, float)
-    reached = np.flatnonzero((times >= after) & (values >= level))
-    if not len(reached):
-        raise StressError(f"the waveform never reaches {level:.4g} after {after:.6g} s")
-    return float(times[reached[0]])

@@ -244,15 +244,3 @@ def test_least_difference_with_a_lost_sample_fails():
     with pytest.raises(stress.StressError, match="no value"):
         stress.least_difference_while([0.0, 1.0], [float("nan"), 2.0], [1.0, 1.0], [[1.0, 1.0]], 0.5)
 
-
-# settling after the power-up ramp
-def test_first_time_at_or_above_after_a_start():
-    times = [0.0, 1.0, 2.0, 3.0, 4.0]
-    values = [1.3, 0.2, 0.9, 1.29, 1.3]
-    assert stress.first_time_at_or_above(times, values, 1.287, 1.0) == 3.0
-    assert stress.first_time_at_or_above(times, values, 0.5, 0.0) == 0.0
-
-
-def test_first_time_never_reached_fails():
-    with pytest.raises(stress.StressError, match="never reaches"):
-        stress.first_time_at_or_above([0.0, 1.0], [0.1, 0.2], 1.0, 0.0)

@@ -1,6 +1,10 @@
-Operating point of the sleep state lost at ss_cold
-==================================================
+Operating points lost after the self-timed sequence
+===================================================
 
-After refsw was redrawn with a MIM capacitor on each of its two pMOS stack nodes, the stress bench at ss_cold and 1.3 V lost the operating point of its starting state (PD high, VDD up), with every node at NaN, and so did its 1 ns retry. The retry from zero initial conditions then ran, but it starts with VDD already at 1.3 V over a discharged circuit, and the first 10 ps showed 0.76 V of junction forward bias that the circuit never sees. The same bench had found that operating point on the previous layout, and tt and ss_bcs still found it.
+After refsw was redrawn with a MIM capacitor on each of its two pMOS stack nodes and bpswitch gained the trim-plate select gates, operating points that had converged began to fail, with every node at NaN: the stress bench's sleep state at ss_cold and 1.3 V, the convert bench's track state at ss_bcs, and the offset_parts deck at ss_bcs. The trim deck, which differs from offset_parts only in its trim and clock sources, still converged at ss_bcs. The 1 ns retry of stress failed the same way, and its retry from zero initial conditions started with VDD already up over a discharged circuit, which showed 0.76 V of junction forward bias in the first 10 ps that the circuit never sees.
 
-An operating point of refsw alone showed gmin and source stepping failing with the capacitor on hold_m, the stack node of the lift request, which floats in sleep between two off pMOS, and passing without it. That capacitor is gone. The whole macro still failed at ss_cold with it removed, with KLU, with a smaller gmin, and with nodesets on the comparator's SR latch, so no single node was found. Gmin and source stepping with 100 steps each did not find it either. The stress bench now ramps VDD from 0 to its value in 1 us with PD high, as the datasheet requires at power-up and as the powerdown bench already does, so it starts from a discharged circuit that needs no operating point. The ramp itself is not judged. Until M2 conducts, the boosted well charges through the p+ junctions of M1 and M2, and with a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns later, with those junctions forward-biased by 0.83 V. The bench judges the run from the moment the well is within 1% of VDD, which must come before PD falls, so the sleep state at full VDD is still covered as it was from the operating point. The datasheet states the power-up forward bias.
+An operating point of refsw alone showed gmin and source stepping failing with the capacitor on hold_m, the stack node of the lift request, which floats in the track and sleep states between two off pMOS, and passing without it. That capacitor is gone. The whole macro still failed at ss_cold without it, and also with KLU, with a smaller gmin, with 100 gmin and source steps, and with nodesets on the comparator's SR latch. The new stack nodes (hold_m, and the NAND stacks of the trim select in sleep) join those of doc/failures/operating-point-pivots.rst, which only off devices reach, and with them the matrix was close enough to singular that the outcome depended on the order of the netlist.
+
+Every run now sets rshunt to 1e15, 1 fA/V from every node to ground, which is less than the junction leakage of any of those nodes in silicon. The same failing decks then converged at once (the stress operating point in 6 s of CPU). At 1e12 the shunt reached TOP through the internal node of every unit capacitor and drooped TOP by 0.4 LSB (doc/failures/shunt-on-top.rst). At 1e15 those 340 nodes pass 0.6 pA, 0.0006 LSB over a search, and the shunts add about 4 pA to the sleep current.
+
+A stress probe that ramped VDD from 0 in 50 ns with PD high, tried before the shunt, showed that until M2 conducts the boosted well charges through the p+ junctions of M1 and M2: at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with those junctions forward-biased by 0.83 V. The datasheet states it for power-up.
