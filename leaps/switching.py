@@ -10,12 +10,12 @@ import re
 import numpy
 
 from .cdac import SEARCH_GROUPS, TRIM_GROUPS
+from .frontend import TRIM_SAMPLED
 from .measure import BITS, MeasureError
 
 # cap_cmim at the typical corner
 MIM_FARADS_PER_UM2 = 1.5e-15
 MIM_FARADS_PER_UM = 40e-18
-TRIM_MIDDLE = 16
 GROUND = "vss"
 SIZE = re.compile(r"\b([wl])=([0-9.eE+-]+)u\b")
 
@@ -57,10 +57,10 @@ def read_capacitors(text, cell="cdac", scale=1.0):
     raise MeasureError(f"subcircuit {cell} has no .ends")
 
 
-def search_energy(capacitors, vdd, vin, trim=TRIM_MIDDLE):
+def search_energy(capacitors, vdd, vin, trim=TRIM_SAMPLED):
     """Code and energy drawn from vdd by the plates over one search.
 
-    The plates start at vin (trim plates at code 16) with TOP at vdd, and the
+    The plates start at vin (trim plates at their sampling code) with TOP at vdd, and the
     first trial code also moves the trim plates to trim, as bpswitch does.
     A bit stays while TOP is below vdd.
     """
@@ -83,7 +83,7 @@ def search_energy(capacitors, vdd, vin, trim=TRIM_MIDDLE):
     for node in SEARCH_GROUPS:
         levels[node] = vin
     for bit, node in enumerate(TRIM_GROUPS):
-        levels[node] = vdd if (TRIM_MIDDLE >> (4 - bit)) & 1 else 0.0
+        levels[node] = vdd if (TRIM_SAMPLED >> (4 - bit)) & 1 else 0.0
     levels["top"] = vdd
 
     energy = 0.0

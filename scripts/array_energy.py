@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from leaps.frontend import TRIM_MIDDLE
 from leaps.measure import MeasureError
 from leaps.switching import GROUND, read_capacitors, search_energy
 
@@ -18,7 +19,7 @@ def main():
                         help="netlist holding cdac, such as cells.spice of an energy run (extracted)")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--vin", type=float, default=0.4, help="input as a fraction of vdd")
-    parser.add_argument("--trim", type=int, default=16)
+    parser.add_argument("--trim", type=int, default=TRIM_MIDDLE, help="trim code, 16 as in the energy bench")
     arguments = parser.parse_args()
 
     try:
