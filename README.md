@@ -1,6 +1,6 @@
 # LEAPS
 
-LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply (1.1 to 1.3 V, -20 to 85 C), which is also the reference. The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the search. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD, a 5-bit capacitive trim on TOP cancels its in-place offset, and SystemVerilog logic on a switched supply runs the search. A power-down pin puts the macro to sleep with a defined wake-up.
+LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply (1.1 to 1.3 V, -20 to 85 C), which is also the reference. The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the search. The events between the switch, its pump and the bottom-plate switches are self-timed by level senses, so no corner can reorder them. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD, a fixed charge on TOP centres its in-place offset and a 5-bit capacitive trim on TOP cancels the rest, and SystemVerilog logic on a switched supply runs the search. A power-down pin puts the macro to sleep with a defined wake-up.
 
 ## Results
 
@@ -46,13 +46,13 @@ benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/s
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written SPICE file a block (cdac.spice is written by ip/gen_cdac.py), the top level leaps_adc.spice, and the d_cosim stand-in of the logic |
+| ip/ | one hand-written SPICE file a block (cdac.spice is written by ip/gen_cdac.py), the top level leaps_adc.spice (leaps_core, with a supply port a block, and leaps_adc, which ties them to VDD), and the d_cosim stand-in of the logic |
 | rtl/ | sar_ctrl.sv and the Makefile that maps it onto sg13g2 cells with Yosys and compiles it for d_cosim |
 | model/ | the real-number model of the front end (leaps_frontend.sv), its conversion testbench, and records.rst, the full-code linearity and long spectrum of `make model-records` |
 | tb/ | the logic's self-checking testbench around the model and its reset test, both for Icarus |
 | flow/ | the OpenROAD flow configuration, SDC and hooks of sar_ctrl |
 | benches/ | the benches of the rows: plain decks and the command benches of signoff |
-| leaps/ | the measurement code the benches share, the model's runner and the noise estimate |
+| leaps/ | the measurement code the benches share (the stress, hold and switching figures among them), the model's runner and fit, and the noise estimate |
 | signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml and refsw.toml (the drawn cells alone), pending |
 | doc/ | the datasheet, the design review record, one note a design failure, the layout pictures (rendered by `scripts/draw_layout.py --png doc`) and the datasheet's curves in doc/plots (`make plots`) |
 | scripts/ | the layout script of cdac and refsw, the rule script, the cell mapping, the crossing runs, the model records, the plots, the comparator noise estimate and the array's switching-energy estimate |
