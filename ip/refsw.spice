@@ -48,14 +48,15 @@ xspp precharging pgate vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
 
 * lift request: m1 off and m2 off
 * it falls as soon as m1's gate is sensed low again, so the well is let down
-* only after m1 is back on and the shifter's fight is over
-xhan hold switch_on vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xhbn hold precharging vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xhap hold_m switch_on vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xhbp hold precharging hold_m vdd sg13_hv_pmos w=1u l=0.4u ng=1
-* no cap on hold_m: it floats in sleep, and a mim's 55 mohm series resistor
-* on a node that only off devices reach made gmin and source stepping fail
-* on the block's own operating point
+* only after m1 is back on and the shifter's fight is over. a transmission
+* gate passes isolated while m1 is off, and a pull-down holds the request low
+* while it is on. a nor's pmos stack node floated between two off devices in
+* sleep, and the operating points failed with it
+xisn isolated precharging vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xisp isolated precharging vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
+xhtn isolated released hold vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xhtp isolated switch_on hold vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xhdn hold switch_on vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * bottom-plate driver
 xbbn bottom_b hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
