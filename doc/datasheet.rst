@@ -162,51 +162,92 @@ PD falling turns the header on. The reset hold releases the logic reset once VDD
 Offset trim
 -----------
 
-TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units), which sample at code 16 and move to TRIM[4:0] with the first trial code. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Code 16 is the untrimmed comparator. Over 20 mismatch samples the codes found were 9 to 17 at ss_cold and 8 to 15 at ff_hot, and the residual after trim was at most 0.31 LSB. The nominal sample's code moved from 11 at tt to 12 at ss_cold and 10 at ff_hot, half an LSB a step, so a code found at one supply and temperature can leave up to about one LSB of offset at the ends of the range. Where that matters the search is run again after a change of supply or temperature.
+TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units). They hold code 21 while the transmission gates are on and move to TRIM[4:0] with the first trial code, so the plates t2 and t0 (2.5 units) leave VDD at every conversion whatever the code. That fixed charge centres the systematic in-place offset, and code 16 is the middle of the range. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Over 20 mismatch samples the codes found were 13 to 19 at ss_cold and 12 to 18 at ff_hot, and the residual after trim was at most 0.27 LSB.
+
+The systematic offset has three parts, measured at TOP by the offset_parts deck (``signoff sim signoff/leaps.toml offset_parts`` at each corner on revision 6e4691b, VIN at VDD/2 with the trim pins at the sampling code, so no plate charge reaches TOP). M1's turn-off leaves a pedestal, the well and M1's gate couple onto TOP as they are boosted, and the comparator's kickback pulls TOP down during integration.
+
+.. list-table:: Parts of the in-place offset at TOP, before the centring charge (mV)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_bcs
+   * - M1's turn-off pedestal
+     - 5.59
+     - 6.25
+     - 7.79
+     - 6.75
+   * - well and gate coupling
+     - 6.43
+     - 3.13
+     - 7.23
+     - 4.29
+   * - kickback, mean over the first 10 ns of integration
+     - -1.59
+     - -1.02
+     - -2.20
+     - -1.19
+
+The centring charge takes 2.5 LSB off at every corner. What is left at code 16 on the nominal sample is -0.25 LSB at tt, -0.54 LSB at ss_cold, +0.14 LSB at ff_hot and -0.21 LSB at ss_bcs (convert, clean-clone ``.ci/run`` of revision 6e4691b). The spread comes mostly from the coupling term and from the MIM corner, since the pedestal and the coupling are MOS and junction charges while the centring charge and the LSB scale with the MIM capacitance. The project row offset_centred (at most 0.5 LSB at every corner) is therefore missed at ss_cold and stands in signoff/pending. A code found at one supply and temperature can leave up to about 0.7 LSB of offset at the other end of the range, so where that matters the search is run again after a change of supply or temperature.
 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives) and ff_hot (ff, 1.3 V, 85 C, bcs passives). Every figure comes from ``signoff run signoff/leaps.toml`` in the clean-clone ``.ci/run`` of revision f392e3d, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst). The circuit and the model are the same at both revisions, and the clean-clone ``.ci/run`` of fda6be4 gave the same figure for every row. One in-place decision of the sndr bench in that run needed the logged retry with a 1 ns step limit (doc/failures/decision-regeneration-stall.rst).
+The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives), ff_hot (ff, 1.3 V, 85 C, bcs passives) and ss_bcs (ss, 1.1 V, -20 C, bcs passives). Every figure comes from ``signoff run signoff/leaps.toml`` in the clean-clone ``.ci/run`` of revision 6e4691b, with no stall retry in any run, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst), before the self-timed sequence and the centring charge, and were not run again.
 
 In the source column, "macro" means transistors of the whole macro with cdac and refsw extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads, and "model" means the real-number model fed by the same corner's extracted cdac, in-place trim search and comparator noise estimate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 12 12 12 20
+   :widths: 28 12 11 11 11 11 16
 
    * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
+     - ss_bcs
      - Source
    * - conversion: largest code error over eight levels from 3 to 97% of VDD, after trim (conversion_typical at tt)
      - at most 1 LSB
      - 0.0571
-     - 0.32
+     - 0.0571
+     - 0.1886
      - 0.0571
      - macro
    * - model_agreement: largest code difference, model against transistors, same eight levels
      - at most 1 LSB
+     - 0
      - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - model and macro
+   * - offset_centred: in-place offset at trim code 16, nominal sample (project row)
+     - at most 0.5 LSB
+     - 0.252
+     - 0.543 (missed)
+     - 0.140
+     - 0.208
+     - macro
    * - energy per conversion from VDD, input source excluded
      - at most 50 pJ
-     - 27.39 pJ
+     - 23.26 pJ
+     -
      -
      -
      - macro, logic as sg13g2 cells
    * - sleep_current, PD high
      - at most 300 nA at ff_hot
-     - 2.169 nA (reported)
+     - 2.225 nA (reported)
      -
-     - 67.68 nA
+     - 67.73 nA
+     -
      - macro
    * - wake_up: code error of a conversion started 2 us after PD falls
      - at most 1 LSB
+     - 0
      - 0
      - 0
      - 0
@@ -215,83 +256,104 @@ In the source column, "macro" means transistors of the whole macro with cdac and
      - at most 0.25 LSB
      -
      -
-     - 0.0305 and 0.0301
+     - 0.0332, 0.0336
+     -
      - macro
    * - device_stress: least margin to a rating at 1.3 V
      - at least 0 V
-     - 0.1217 V
-     - 0.1048 V
-     - 0.1219 V
+     - 0.108 V
+     - 0.086 V
+     - 0.096 V
+     - 0.086 V
+     - macro
+   * - well over TOP while the drivers search, least, at 1.3 V (stress, reported)
+     -
+     - 0.62 V
+     - 0.58 V
+     - 0.62 V
+     - 0.58 V
      - macro
    * - offset_trimmed: largest residual over 20 mismatch samples
      - at most 0.5 LSB
      -
-     - 0.224
-     - 0.314
+     - 0.259
+     - 0.274
+     -
      - macro
    * - offset before trim over 20 samples: mean, sigma (range), reported
      -
      -
-     - 9.01 mV, 4.11 mV (-2.66 to 15.30)
-     - 14.61 mV, 4.81 mV (3.04 to 21.14)
+     - -1.69, 3.57 mV (-6.19 to 5.96)
+     - 1.95, 3.75 mV (-4.93 to 10.20)
+     -
      - macro
    * - trim code found over 20 samples, reported (nominal sample in parentheses)
      -
-     - (11)
-     - 9 to 17 (12)
-     - 8 to 15 (10)
+     - (16)
+     - 13 to 19 (17)
+     - 12 to 18 (16)
+     - (16)
      - macro
    * - trim_step: largest offset step between adjacent trim codes
      - at most 3 mV
      - 2.522 mV
      - 2.296 mV
      - 2.757 mV
+     - 2.332 mV
      - macro
    * - cdac_weight: largest search-group weight error (project row)
      - at most 0.25 LSB
      - 0.0632
      - 0.0701
      - 0.0830
+     - 0.0784
      - extracted cdac
    * - model_dnl: largest DNL from a slow ramp, 64 steps a code (project row)
      - at most 0.5 LSB
      - 0.094
      - 0.125
      - 0.141
+     - 0.125
      - model
    * - model_inl: largest INL, endpoint fit (project row)
      - at most 0.5 LSB
      - 0.103
      - 0.120
      - 0.126
+     - 0.135
      - model
-   * - DNL and INL with 256 steps a code (model/records.rst)
+   * - DNL and INL with 256 steps a code (model/records.rst, revision fda6be4)
      -
      - 0.094, 0.087
      - 0.109, 0.098
      - 0.117, 0.117
+     -
      - model
    * - sndr: 1.67 kHz at -0.5 dBFS, 10 000 samples, 20 mismatch samples (stretch)
      - at least 47 dB
-     - 48.97 to 49.36 dB
+     - 48.97 to 49.39 dB
      -
      -
-     - model, noise estimated from .noise
+     -
+     - model
    * - logic_bench: failed checks of the self-checking testbench (2,037 conversions, 239,291 checks)
      - 0
      - 0
      -
      -
-     - RTL in Icarus
+     -
+     - Icarus, RTL
    * - logic_reset: outputs unknown after reset
      - 0
      - 0
      -
      -
-     - RTL in Icarus
+     -
+     - Icarus, RTL
    * - logic_setup_slack and logic_hold_slack: worst of the slow and fast Liberty corners, 5% derate
      - at least 0 ns
-     - 18.71 ns and 0.115 ns
+     - 18.71 ns, 0.115 ns
+     -
      -
      -
      - routed sar_ctrl
@@ -300,64 +362,65 @@ In the source column, "macro" means transistors of the whole macro with cdac and
      - 0
      -
      -
+     -
      - routed sar_ctrl
 
-The drawn cells have rows of their own, judged on the extracted cell alone in their own configurations: cdac_weight (signoff/cdac.toml, the figures above) and refsw_leakage (signoff/refsw.toml, TOP held at 1.5 VDD for nine cycles against refsw alone), 0.0029 and 0.0028 LSB at ff_hot and 1.1 V and 1.3 V, against at most 0.25 LSB. Both cells are DRC clean and match their schematics in LVS.
+The drawn cells have rows of their own, judged on the extracted cell alone in their own configurations: cdac_weight (signoff/cdac.toml, the figures above) and refsw_leakage (signoff/refsw.toml, TOP held at 1.5 VDD for nine cycles against refsw alone), 0.0028 and 0.0027 LSB at ff_hot and 1.1 V and 1.3 V, against at most 0.25 LSB. Both cells are DRC clean and match their schematics in LVS.
 
 Energy and sleep current by block
 ---------------------------------
 
-The top level feeds each block's supply through a 0 V source of its own (ip/leaps_adc.spice), so the energy and powerdown benches split the figure at the VDD pin by block within the same transient. Each bench fails rather than print its figures if the blocks' shares do not add up to the pin's figure within 2%. refsw's share includes the charge that M1 passes from VDD to TOP, and the comparator's includes its reference input. The logic's share is everything drawn through pwrsw, whose header supplies VDDL.
+The top level is leaps_core, with one supply port a block (VDD_REFERENCE for refsw with its pump and the comparator's reference input, VDD_SWITCH for bpswitch, VDD_COMPARATOR, and VDD_POWER for pwrsw, whose header supplies the logic on VDDL), and leaps_adc, which ties them all to the VDD pin. The energy and powerdown benches instantiate the core and feed each port from VDD through a 0 V bench source, so they split the figure at VDD by block within the same transient. Each bench fails rather than print its figures if the shares do not add up to the total within 2%. The reference share includes the charge that M1 passes from VDD to TOP.
 
-The figures below come from the macro with cdac and refsw extracted (capacitance only) and the other blocks as schematics, at revision bc23c89, which has the self-timed sampling sequence. They are therefore not those of the characteristics table, which come from revision f392e3d. Energy is that of one conversion at tt (1.2 V, 27 C) with VIN at 0.4 VDD (code 102) and TRIM at 16, from ``signoff sim signoff/leaps.toml energy --corner tt``, with the logic as its sg13g2 cell netlist.
+The figures below come from the energy and powerdown benches in the clean-clone ``.ci/run`` of revision 6e4691b, on the macro with cdac and refsw extracted (capacitance only) and the other blocks as schematics. Energy is that of one conversion at tt (1.2 V, 27 C) with VIN at 0.4 VDD and TRIM at 16, with the logic as its sg13g2 cell netlist.
 
-.. list-table:: Energy per conversion by block, energy bench, tt, revision bc23c89
+.. list-table:: Energy per conversion by supply port, energy bench, tt, revision 6e4691b
    :header-rows: 1
 
-   * - Block
+   * - Port and blocks
      - Energy (pJ)
      - Share
-   * - refsw with its pump
-     - 0.61
-     - 2.6%
-   * - bpswitch, with the array's switching
-     - 5.62
-     - 24.4%
-   * - comparator
-     - 1.41
+   * - VDD_REFERENCE: refsw with its pump, the comparator's reference input
+     - 0.65
+     - 2.8%
+   * - VDD_SWITCH: bpswitch, with the array's switching
+     - 5.74
+     - 24.7%
+   * - VDD_COMPARATOR
+     - 1.42
      - 6.1%
-   * - logic on VDDL, with pwrsw
-     - 15.37
-     - 66.8%
+   * - VDD_POWER: logic on VDDL, with pwrsw
+     - 15.45
+     - 66.4%
    * - total at VDD (energy row)
-     - 23.01
+     - 23.26
      - 100%
 
-Most of bpswitch's energy charges the array. An ideal charge-sharing estimate over the same search, from the capacitances of the extracted cdac in this run (``scripts/array_energy.py`` on the run's cells.spice), gives 1.83 pJ for the MIM capacitors and TOP alone, 2.38 pJ with the bottom plates' capacitance to ground, and 5.21 pJ with the coupling between the groups' bottom plates, of which b7 to b8 (309 fF) is the largest. For comparison, the array's 1.83 pF on TOP times VDD squared is 2.6 pJ. The rest, about 0.4 pJ by difference, is left for the gates of the transmission gates, the drivers' predrivers and enables, and the sequencing gates, which were not measured apart.
+Most of bpswitch's energy charges the array. An ideal charge-sharing estimate over the same search, from the capacitances of the extracted cdac in that run (``scripts/array_energy.py`` on the run's cells.spice, trim plates from code 21 to 16), gives 1.84 pJ for the MIM capacitors and TOP alone, 2.39 pJ with the bottom plates' capacitance to ground, and 5.15 pJ with the coupling between the groups' bottom plates, of which b7 to b8 (309 fF) is the largest. For comparison, the array's 1.83 pF on TOP times VDD squared is 2.6 pJ. The rest of VDD_SWITCH, about 0.6 pJ by difference, goes to the gates of the transmission gates, the drivers' predrivers and enables, and the sequencing and trim-select gates, which were not measured apart. The self-timed sequence took out the rhigh and MOS-capacitor timing chains, whose slow edges made their inverters conduct from rail to rail, and with them about 4 pJ of bpswitch's 9.75 pJ at revision f392e3d.
 
 Sleep current is the average over the 2 us before the second wake-up of the powerdown bench (``signoff sim signoff/leaps.toml powerdown --corner ff_hot`` and ``--corner tt``), with the logic as its RTL under d_cosim and its kit-cell output buffers on VDDL. A negative share is current that the block returned to VDD in that window.
 
-.. list-table:: Sleep current by block, powerdown bench, revision bc23c89
+.. list-table:: Sleep current by supply port, powerdown bench, revision 6e4691b
    :header-rows: 1
 
-   * - Block
+   * - Port and blocks
      - ff_hot (nA)
      - tt (nA)
-   * - refsw with its pump
-     - 0.199
-     - -0.007
-   * - bpswitch
-     - 60.684
-     - 2.028
-   * - comparator
-     - 3.863
-     - 0.101
-   * - logic on VDDL, with pwrsw
+   * - VDD_REFERENCE: refsw with its pump, the comparator's reference input
+     - 0.197
+     - -0.018
+   * - VDD_SWITCH: bpswitch
+     - 62.122
+     - 2.092
+   * - VDD_COMPARATOR
+     - 3.880
+     - 0.115
+   * - VDD_POWER: logic on VDDL, with pwrsw
      - 1.534
      - 0.036
    * - total at VDD (sleep_current row)
-     - 66.281
-     - 2.158
+     - 67.733
+     - 2.225
 
 bpswitch, whose gates and drivers are LV devices that stay on VDD in sleep, draws 92% of the sleep current at ff_hot.
 
@@ -366,7 +429,7 @@ Curves
 
 .. figure:: plots/code_error.png
 
-   Code error at the eight bench levels, transistors and model, at the three corners (clean-clone ``.ci/run`` of revision f392e3d).
+   Code error at the eight bench levels, transistors and model, at the three corners of that time (clean-clone ``.ci/run`` of revision f392e3d, before the self-timed sequence; not drawn again).
 
 .. figure:: plots/model_linearity.png
 
@@ -378,7 +441,7 @@ Curves
 
 .. figure:: plots/wake_up.png
 
-   Wake-up at tt on the whole macro after a VDD ramp with PD high (clean-clone ``.ci/run`` of revision f392e3d).
+   Wake-up at tt on the whole macro after a VDD ramp with PD high (clean-clone ``.ci/run`` of revision f392e3d, before the self-timed sequence; not drawn again).
 
 .. figure:: cdac_layout.png
 
@@ -427,7 +490,7 @@ Area
      - 4,795 um2
      - drawn
    * - refsw
-     - 6,119 um2
+     - 6,411 um2
      - drawn
    * - sar_ctrl
      - about 3,200 um2

@@ -169,27 +169,27 @@ A third review read the landed netlists, benches and model and ran them at ss_bc
      - high
      - convert at ss_bcs read level 0 (3% of VDD) as 22 against 7, and every input under about 27 LSB came out near 22. bpswitch timed its drivers by an rhigh RC and refsw lifted its well after a chain of weak sg13_hv stages, so b8 reached VDD/2 150 ns after SAMPLE and the well reached 1.5 VDD at 259 ns. TOP passed the well by up to 0.46 V and charge left TOP (doc/failures/open-loop-sequence.rst).
      - The sequence is self-timed. refsw senses M1's gate (released) and M2's gate with high-threshold sg13_hv inverters, lifts Cb's lower plate only once both switches are off, and senses that plate past about 0.75 VDD (boosted). bpswitch opens its TGs on released and moves its drivers and trim plates on boosted, and the well is let down once M1's gate is sensed low. Two stack nodes that the new sense edges kicked were mended (precharge_m got 10 fF, the trim plates move only while every bottom plate is driven, doc/failures/trim-edge-kick.rst).
-     - convert, stress and powerdown at ss_bcs in every CI run. stress prints well_over_top_v, the least margin of the well over TOP while the drivers search.
+     - convert, stress and powerdown at ss_bcs in every CI run: level 0 reads 7, stress margin 0.086 V, wake_up 0 (clean-clone run of 6e4691b). stress prints well_over_top_v, the least margin of the well over TOP while the drivers search, 0.58 to 0.62 V.
    * - M2
      - high
      - The leak bench took its droop from rise 2 + 0.6 period and divided by the measured gain, so charge lost while TOP rose was invisible: at ss_bcs and 1.1 V about 96 mV of TOP was lost and the bench printed 0.032 LSB.
-     - LEAK_FIX
+     - benches/leak.py takes TOP's expected level from its charge at M1's release (refsw's released sense), plus each plate's step and the charge that the boost couples on, over C_total from the same corner's cdac deck and a deck of refsw and the comparator on TOP. The run fails when the lift is more than 1% off 2 C_b8 / C_total. It starts from M1's release rather than SAMPLE's rise, because the pedestal and the boost's coupling put the lift 2.3 to 2.6% above that ratio on a sound macro. With the drivers moved back onto the release in a copy, the old failure returned at ss_bcs and the gain of 0.756 failed the check (doc/failures/leak-gain-blind.rst).
      - top_plate_leakage at ff_hot, both supply ends; tests of the gain check with a known answer.
    * - M3
      - medium
      - With Cb at a tenth the held well is still 2.349 V against TOP at 1.906 V (1.3 V), so the leak bench is right to pass the patch. Stress catches it as the well undershoots VDD when it is let down, with M1's VDD-side junctions and M2 forward-biased by 0.50 V, not at TOP's peak as the record said.
-     - The patch header, the README's fault table and this record give that cause. On the self-timed sequence the undershoot comes 14 ns after SAMPLE falls at the end of a search, 0.55 V at tt and 1.3 V, and the well stands 0.34 V over TOP during the search. The listed miss stays in signoff/pending with that reason.
+     - The patch header, the README's fault table and this record give that cause. On the self-timed sequence the undershoot comes 14 ns after SAMPLE falls at the end of a search, 0.55 V at tt and 1.3 V, and the well stands 0.35 V over TOP during the search (clean-clone run of 6e4691b). The listed miss stays in signoff/pending with that reason.
      - cb_tenth_stress (caught), cb_tenth (listed miss).
    * - M4
      - medium
      - model_agreement was 1 LSB, its limit, at every corner (tt levels 1, 3 and 6, ss_cold 1, 4 and 7, ff_hot 1 and 3). The transistors' threshold depends on the trial code, through the driver stacks that hold the plates and the comparator's kickback, while the model carried one offset from the MSB flip, which also absorbed b8's weight error.
      - convert now fits the model's offset to in-place flips at the MSB trial and at trial codes 32, 64, 192 and 224 at the trim code found, each replaying the search path to that code, and carries it as one offset for the MSB trial and a piecewise-linear offset in the trial code for the rest. The comparison runs without noise on either side. Flips at codes 96 and 200, left out of the fit, are printed against the model's transitions.
-     - model_agreement at every corner; heldout_error_mv in convert; tests/test_model.py.
+     - model_agreement at every corner: 0 at tt, ff_hot and ss_bcs and 1 at ss_cold in the clean-clone run of 6e4691b, with held-out flips within 0.36 to 0.94 mV of the model; tests/test_model.py.
    * - M5
      - medium
      - At trim code 16 the in-place offset was 8.96, 11.30 and 14.16 mV at ss_cold, tt and ff_hot (codes found 12, 11, 10), more than a quarter of the trim range, and its cause was not written down.
      - The parts were measured at TOP by benches/offset_parts.sp (bench offset_parts, every corner). The trim plates t2 and t0 now sample high (code 21) and fall to the trim code at the boost, a fixed 2.5-unit centring charge, so code 16 is the centre. The drift over corners that is left comes mostly from the well's coupling and from the MIM corner against the MOS charges, not from the pedestal, so no pedestal replica was built.
-     - offset_centred (project row): the in-place offset at code 16 on the nominal sample within 0.5 LSB at every corner.
+     - offset_centred (project row): the in-place offset at code 16 on the nominal sample within 0.5 LSB at every corner. Met at tt, ff_hot and ss_bcs (0.25, 0.14, 0.21 LSB) and missed at ss_cold (0.54 LSB) in the clean-clone run of 6e4691b, so it stands in signoff/pending after one recorded attempt.
 
 Comparator noise
 ----------------
@@ -224,6 +224,8 @@ The integration deck leaves out the latch and reset devices on the integration n
 
 CPU table
 ---------
+
+The clean-clone ``.ci/run`` of revision 6e4691b, with the fourth corner, the model's fit at four trial codes and the new leak bench, took 32 minutes of wall time and 187 CPU-minutes on 8 cores, over the 30-minute aim; other simulations of this work ran beside it for its first minutes, and its spec phase took 23 minutes and its faults 8. The table below is still that of revision f392e3d.
 
 One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision f392e3d (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 

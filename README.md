@@ -6,27 +6,28 @@ LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-
 
 The datasheet (doc/datasheet.rst) is the reference for integration: pins, the conversion and power-down sequences and their timing, every row at every corner with its source, ratings, area and the main curves (doc/plots, drawn by `make plots` from named runs).
 
-Every row of the specification is met. The figures come from ngspice 45 with the kit's models on the whole macro, with cdac and refsw extracted from their drawn layouts (capacitance only) and the other blocks from their schematics with estimated wire loads, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its sg13g2 cell netlist in the energy bench and as its RTL under d_cosim, with kit-cell output buffers on VDDL, in the other whole-macro benches, since the cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst).
+Every row of the specification is met at all four locked corners. The project row offset_centred is missed at ss_cold and stands in signoff/pending (below). The figures come from ngspice 45 with the kit's models on the whole macro, with cdac and refsw extracted from their drawn layouts (capacitance only) and the other blocks from their schematics with estimated wire loads, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its sg13g2 cell netlist in the energy bench and as its RTL under d_cosim, with kit-cell output buffers on VDDL, in the other whole-macro benches, since the cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst).
 
-| Row | Limit | Worst figure |
-|---|---|---|
-| conversion, eight levels after trim | at most 1 LSB | 0.32 LSB (ss_cold) |
-| model_agreement | at most 1 LSB | 1 LSB (every corner) |
-| energy per conversion | at most 50 pJ | 27.39 pJ (tt) |
-| sleep_current | at most 300 nA | 67.68 nA (ff_hot), 2.169 nA at tt |
-| wake_up | at most 1 LSB | 0 LSB |
-| top_plate_leakage | at most 0.25 LSB | 0.0305 LSB (ff_hot, 1.1 V) |
-| device_stress at 1.3 V | at least 0 V | 0.1048 V (ss_cold) |
-| offset_trimmed, 20 samples | at most 0.5 LSB | 0.314 LSB (ff_hot) |
-| trim_step | at most 3 mV | 2.757 mV (ff_hot) |
-| sndr on the model, 20 samples (stretch) | at least 47 dB | 48.97 dB (tt) |
-| logic_bench, logic_reset | 0 | 0, 0 |
-| logic setup and hold slack, routed | at least 0 ns | 18.71 ns, 0.115 ns |
-| logic_route | 0 | 0 |
-| cdac_weight (project row) | at most 0.25 LSB | 0.0830 LSB (ff_hot) |
-| model_dnl, model_inl (project rows) | at most 0.5 LSB | 0.141, 0.126 LSB (ff_hot) |
+| Row | Limit | tt | ss_cold | ff_hot | ss_bcs |
+|---|---|---|---|---|---|
+| conversion, eight levels after trim | at most 1 LSB | 0.0571 | 0.0571 | 0.1886 | 0.0571 |
+| model_agreement | at most 1 LSB | 0 | 1 | 0 | 0 |
+| energy per conversion | at most 50 pJ | 23.26 pJ | | | |
+| sleep_current | at most 300 nA at ff_hot | 2.225 nA (reported) | | 67.73 nA | |
+| wake_up | at most 1 LSB | 0 | 0 | 0 | 0 |
+| top_plate_leakage, 1.1 and 1.3 V | at most 0.25 LSB | | | 0.0332, 0.0336 | |
+| device_stress at 1.3 V | at least 0 V | 0.108 V | 0.086 V | 0.096 V | 0.086 V |
+| offset_trimmed, 20 samples | at most 0.5 LSB | | 0.259 | 0.274 | |
+| trim_step | at most 3 mV | 2.522 mV | 2.296 mV | 2.757 mV | 2.332 mV |
+| sndr on the model, 20 samples (stretch) | at least 47 dB | 48.97 dB | | | |
+| logic_bench, logic_reset | 0 | 0, 0 | | | |
+| logic setup and hold slack, routed | at least 0 ns | 18.71 ns, 0.115 ns | | | |
+| logic_route | 0 | 0 | | | |
+| offset_centred (project row) | at most 0.5 LSB | 0.252 | 0.543 (missed) | 0.140 | 0.208 |
+| cdac_weight (project row) | at most 0.25 LSB | 0.0632 | 0.0701 | 0.0830 | 0.0784 |
+| model_dnl, model_inl (project rows) | at most 0.5 LSB | 0.094, 0.103 | 0.125, 0.120 | 0.141, 0.126 | 0.125, 0.135 |
 
-The figures come from one `.ci/run` on a clean clone of revision f392e3d with an empty HOME: 19 minutes of wall time and 110 CPU-minutes on 8 cores (/usr/bin/time). It ended SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps, whose only open item is the listed miss of the planted fault cb_tenth against top_plate_leakage (below). One in-place decision of the sndr bench needed the logged retry with a 1 ns step limit, at the onset of the latch's regeneration (doc/failures/decision-regeneration-stall.rst); no other run did. The crossing corners, run once outside CI by `make crossings` on revision 334e901, met every row that they ran (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, whose circuit and model are those of f392e3d).
+The figures come from one `.ci/run` on a clean clone of revision 6e4691b with an empty HOME: 32 minutes of wall time and 187 CPU-minutes on 8 cores (/usr/bin/time), with other simulations of this work beside it for its first minutes. No run needed a stall retry. It ended SIGNOFF PASS for cdac and refsw and SIGNOFF FAIL for leaps, on offset_centred alone, which now stands in signoff/pending. The crossing corners were run by `make crossings` on revision 6da7bbe (crossings/results.md), whose circuit differs from 6e4691b in refsw's lift-request gate and whose runs used a shunt of 1e15 instead of 1e14. There, the leak bench's loads deck at ff_cold_low and one offset sample at ss_hot_low lost their operating points, which the present gate and shunt mend (doc/failures/sleep-operating-point.rst), and every other row that ran was met. The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
 
 ## Planted faults
 
@@ -34,7 +35,7 @@ The figures come from one `.ci/run` on a clean clone of revision f392e3d with an
 |---|---|---|
 | msb_short, msb_short_model | MSB group one unit short in cdac | cdac_weight, and model_dnl on the model |
 | cb_tenth_stress | refsw's Cb drawn at a tenth | device_stress: the gate shifter's fight takes the same charge from a tenth of the well's capacitance, so the well undershoots VDD when it is let down after a search and forward-biases M1's and M2's VDD-side junctions (0.55 V at tt and 1.3 V, 14 ns after SAMPLE falls) |
-| cb_tenth | the same patch | missed by top_plate_leakage: the held well still stands above TOP at 1.5 VDD (0.34 V over it at tt and 1.3 V in the stress run), so no charge leaves TOP. It stays in signoff/pending as a listed miss |
+| cb_tenth | the same patch | missed by top_plate_leakage: the held well still stands above TOP at 1.5 VDD (0.29 V over it at ff_hot and 1.3 V, 0.026 LSB), so no charge leaves TOP. It stays in signoff/pending as a listed miss |
 | shield_tie | shield tie removed in the cdac layout | LVS of cdac |
 | sar_reset | reset removed from one SAR register bit | logic_reset |
 
@@ -74,4 +75,4 @@ make test       # builds the logic and the array netlist, runs the tests
 
 ## Open items
 
-signoff/pending, which `.ci/run` prints, holds only the cb_tenth fault, a listed miss against top_plate_leakage. The same patch is caught by device_stress.
+signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches, and the project row offset_centred, missed at ss_cold by 0.04 LSB after one recorded attempt (the fixed 2.5-unit centring charge). crossings/results.md is from revision 6da7bbe and has not been run again on the present lift-request gate.
