@@ -225,7 +225,7 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-The clean-clone ``.ci/run`` of revision 6e4691b, with the fourth corner, the model's fit at four trial codes and the new leak bench, took 32 minutes of wall time and 187 CPU-minutes on 8 cores, over the 30-minute aim; other simulations of this work ran beside it for its first minutes, and its spec phase took 23 minutes and its faults 8. The table below is still that of revision f392e3d.
+With the fourth corner, the model's fit at four trial codes and the new leak bench, the clean-clone ``.ci/run`` of revision 4ce27d7 took 29 minutes of wall time and 167 CPU-minutes on 8 cores (its spec phase 20.5 minutes, its faults 8). The run of 6e4691b, with other simulations beside it for its first minutes, took 32 minutes and 187 CPU-minutes. On 2 cores the same CPU time takes at least 84 minutes. The table below is still that of revision f392e3d.
 
 One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision f392e3d (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 

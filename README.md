@@ -27,7 +27,7 @@ Every row of the specification is met at all four locked corners. The project ro
 | cdac_weight (project row) | at most 0.25 LSB | 0.0632 | 0.0701 | 0.0830 | 0.0784 |
 | model_dnl, model_inl (project rows) | at most 0.5 LSB | 0.094, 0.103 | 0.125, 0.120 | 0.141, 0.126 | 0.125, 0.135 |
 
-The figures come from one `.ci/run` on a clean clone of revision 6e4691b with an empty HOME: 32 minutes of wall time and 187 CPU-minutes on 8 cores (/usr/bin/time), with other simulations of this work beside it for its first minutes. No run needed a stall retry. It ended SIGNOFF PASS for cdac and refsw and SIGNOFF FAIL for leaps, on offset_centred alone, which now stands in signoff/pending. The crossing corners were run by `make crossings` on revision 6da7bbe (crossings/results.md), whose circuit differs from 6e4691b in refsw's lift-request gate and whose runs used a shunt of 1e15 instead of 1e14. There, the leak bench's loads deck at ff_cold_low and one offset sample at ss_hot_low lost their operating points, which the present gate and shunt mend (doc/failures/sleep-operating-point.rst), and every other row that ran was met. The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
+The figures come from one `.ci/run` on a clean clone of revision 6e4691b with an empty HOME, which ended SIGNOFF PASS for cdac and refsw and SIGNOFF FAIL for leaps, on offset_centred alone, which now stands in signoff/pending. The `.ci/run` of revision 4ce27d7, which differs from it only in documents and signoff/pending, gave the same values.csv, ended SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps (offset_centred and the cb_tenth listed miss), and took 29 minutes of wall time and 167 CPU-minutes on 8 cores (/usr/bin/time). No run of either needed a stall retry. The crossing corners were run by `make crossings` on revision 6da7bbe (crossings/results.md), whose circuit differs from 6e4691b in refsw's lift-request gate and whose runs used a shunt of 1e15 instead of 1e14. There, the leak bench's loads deck at ff_cold_low and one offset sample at ss_hot_low lost their operating points, which the present gate and shunt mend (doc/failures/sleep-operating-point.rst), and every other row that ran was met. The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
 
 ## Planted faults
 
