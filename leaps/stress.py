@@ -375,4 +375,3 @@ def least_difference_while(times, high, low, enables, threshold):
     if not math.isfinite(difference[index]):
         raise StressError(f"no value at {times[index]:.6g}")
     return float(difference[index]), float(times[index])
-

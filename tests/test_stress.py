@@ -243,4 +243,3 @@ def test_least_difference_needs_every_enable():
 def test_least_difference_with_a_lost_sample_fails():
     with pytest.raises(stress.StressError, match="no value"):
         stress.least_difference_while([0.0, 1.0], [float("nan"), 2.0], [1.0, 1.0], [[1.0, 1.0]], 0.5)
-
