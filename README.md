@@ -27,7 +27,7 @@ Every row of the specification is met at all four locked corners. The project ro
 | cdac_weight (project row) | at most 0.25 LSB | 0.0632 | 0.0701 | 0.0830 | 0.0784 |
 | model_dnl, model_inl (project rows) | at most 0.5 LSB | 0.094, 0.103 | 0.125, 0.120 | 0.141, 0.126 | 0.125, 0.135 |
 
-The figures come from one `.ci/run` on a clean clone of revision 6e4691b with an empty HOME, which ended SIGNOFF PASS for cdac and refsw and SIGNOFF FAIL for leaps, on offset_centred alone, which now stands in signoff/pending. The `.ci/run` of revision 4ce27d7, which differs from it only in documents and signoff/pending, gave the same values.csv, ended SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps (offset_centred and the cb_tenth listed miss), and took 29 minutes of wall time and 167 CPU-minutes on 8 cores (/usr/bin/time). No run of either needed a stall retry. The crossing corners were run by `make crossings` on revision 6da7bbe (crossings/results.md), whose circuit differs from 6e4691b in refsw's lift-request gate and whose runs used a shunt of 1e15 instead of 1e14. There, the leak bench's loads deck at ff_cold_low and one offset sample at ss_hot_low lost their operating points, which the present gate and shunt mend (doc/failures/sleep-operating-point.rst), and every other row that ran was met. The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
+The figures come from one `.ci/run` on a clean clone of revision 6e4691b with an empty HOME, which ended SIGNOFF PASS for cdac and refsw and SIGNOFF FAIL for leaps, on offset_centred alone, which now stands in signoff/pending. The `.ci/run` of revision 4ce27d7, which differs from it only in documents and signoff/pending, gave the same values.csv, ended SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps (offset_centred and the cb_tenth listed miss), and took 29 minutes of wall time and 167 CPU-minutes on 8 cores (/usr/bin/time). No run of either needed a stall retry. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were run once outside CI by `make crossings` on revision 4ce27d7, with only document edits uncommitted (crossings/results.md says 4ce27d7-dirty). Every row that they ran was met, each block's short bench and convert and stress on the whole macro among them; the least stress margin there is 0.055 V at ss_hot_low and the worst offset_centred 0.43 LSB at ss_hot_low. The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
 
 ## Planted faults
 
@@ -75,4 +75,4 @@ make test       # builds the logic and the array netlist, runs the tests
 
 ## Open items
 
-signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches, and the project row offset_centred, missed at ss_cold by 0.04 LSB after one recorded attempt (the fixed 2.5-unit centring charge). crossings/results.md is from revision 6da7bbe and has not been run again on the present lift-request gate.
+signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches, and the project row offset_centred, missed at ss_cold by 0.04 LSB after one recorded attempt (the fixed 2.5-unit centring charge).
