@@ -94,7 +94,7 @@ Findings
      - medium
      - The crossings left out ff at 85 C and 1.1 V, and passives set against transistors.
      - The crossing targets include ff at 85 C and 1.1 V, ss with bcs passives and ff with wcs passives, for each block's shortest bench.
-     - crossings: run once by ``make crossings`` on revision 334e901, every row met (crossings/results.md).
+     - crossings: run once by ``make crossings``, last on revision 4ce27d7 with the fourth corner locked and convert and stress added, every row met (crossings/results.md).
 
 Review of the landed circuit
 ----------------------------
