@@ -78,7 +78,7 @@ class Sequence:
     as sar_ctrl does.
     """
     vdd: float
-    trials: tuple = (0b1000_0000,)
+    trials: tuple = (MSB_TRIAL,)
     stop_cycle: float = 4.0
     origin: float = START_TIME
 

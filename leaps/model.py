@@ -19,7 +19,7 @@ def _top(capacitance, parasitic, vdd, level, code, trim):
     """top at a trial code and trim code for a sampled level, and top's share of the search array.
 
     While tracking, top is held at vdd with the search plates at the input
-    and the trim plates at the middle code. b0 terminates the array at vss.
+    and the trim plates at their sampling code. b0 terminates the array at vss.
     """
     missing = [name for name in SEARCH_GROUPS + TRIM_GROUPS if name not in capacitance]
     if missing:
