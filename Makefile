@@ -15,7 +15,7 @@ cdac-check:
 	cmp ip/cdac.spice build/cdac.spice
 
 layout:
-	$(PYTHON) scripts/draw_layout.py --output build/layout
+	$(PYTHON) -m layout --output build/layout
 
 test: all
 	$(PYTHON) -m pytest -q tests

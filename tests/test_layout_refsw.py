@@ -7,15 +7,15 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 
-import draw_layout  # noqa: E402
+from layout import __main__ as drawing, kit, refsw as block  # noqa: E402
 
 MOS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_nmos")
 
 
 def draw(folder):
-    draw_layout.main(["refsw", "--output", str(folder)])
+    drawing.main(["refsw", "--output", str(folder)])
     layout = db.Layout()
     layout.read(str(folder / "refsw.gds"))
     return layout
@@ -28,10 +28,10 @@ def region(layout, layer, purpose=0):
 def gates(layout):
     """Gate width in um for each (model, length), and for each n-well the gates
     inside it, the n-well of the widest finger (M1) first."""
-    wells = list(region(layout, draw_layout.NWELL).each())
-    thick = region(layout, draw_layout.THICK_OXIDE)
+    wells = list(region(layout, kit.NWELL).each())
+    thick = region(layout, kit.THICK_OXIDE)
     widths, in_well, widest = defaultdict(float), defaultdict(float), (0, None)
-    channels = region(layout, draw_layout.GATPOLY) & region(layout, draw_layout.ACTIV)
+    channels = region(layout, kit.GATPOLY) & region(layout, kit.ACTIV)
     for channel in channels.each():
         box = channel.bbox()
         kind = "pmos" if any(well.inside(box.center()) for well in wells) else "nmos"
@@ -61,7 +61,7 @@ def refsw(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def devices():
-    return draw_layout.read_devices(draw_layout.SCHEMATIC, "refsw")[1]
+    return kit.read_devices(block.SCHEMATIC, "refsw")[1]
 
 
 def test_every_transistor_is_drawn_at_its_size(refsw, devices):
@@ -74,7 +74,7 @@ def test_every_transistor_is_drawn_at_its_size(refsw, devices):
 
 def test_every_mim_is_drawn_at_its_size(refsw, devices):
     drawn = Counter()
-    for mim in region(refsw, draw_layout.MIM).each():
+    for mim in region(refsw, kit.MIM).each():
         box = mim.bbox()
         drawn[round(box.width() * refsw.dbu, 3), round(box.height() * refsw.dbu, 3)] += 1
     expected = Counter((sizes["w"], sizes["l"]) for _, _, model, sizes in devices if model == "cap_cmim")
@@ -93,35 +93,35 @@ def test_ports_are_labelled_on_metal(refsw):
     labels = {}
     for index in refsw.layer_indexes():
         info = refsw.get_info(index)
-        if info.datatype == draw_layout.LABEL:
+        if info.datatype == kit.LABEL:
             for text in db.Texts(refsw.top_cell().shapes(index)).each():
                 labels[text.string] = info.layer
     assert labels.keys() == {"top", "sample", "released", "boosted", "vdd", "vss"}
-    assert labels["top"] == draw_layout.TOPMETAL2
+    assert labels["top"] == kit.TOPMETAL2
 
 
 def test_size_change_redraws(tmp_path, monkeypatch, devices):
     changed = tmp_path / "refsw.spice"
-    text = draw_layout.SCHEMATIC.read_text()
+    text = block.SCHEMATIC.read_text()
     changed.write_text(re.sub(r"(xm1 .* w=)44u", r"\g<1>48u", text))
-    monkeypatch.setattr(draw_layout, "SCHEMATIC", changed)
+    monkeypatch.setattr(block, "SCHEMATIC", changed)
     drawn, _ = gates(draw(tmp_path))
-    expected = schematic_widths(draw_layout.read_devices(changed, "refsw")[1])
+    expected = schematic_widths(kit.read_devices(changed, "refsw")[1])
     assert expected != schematic_widths(devices)
     assert drawn[("sg13_hv_pmos", 0.5)] == pytest.approx(expected["sg13_hv_pmos", 0.5], abs=0.01)
 
 
 def test_missing_schematic_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(draw_layout, "SCHEMATIC", tmp_path / "none.spice")
+    monkeypatch.setattr(block, "SCHEMATIC", tmp_path / "none.spice")
     with pytest.raises(FileNotFoundError):
-        draw_layout.main(["refsw", "--output", str(tmp_path)])
+        drawing.main(["refsw", "--output", str(tmp_path)])
     assert not (tmp_path / "refsw.gds").exists()
 
 
 def test_ideal_element_fails(tmp_path, monkeypatch):
     changed = tmp_path / "refsw.spice"
-    text = draw_layout.SCHEMATIC.read_text()
+    text = block.SCHEMATIC.read_text()
     changed.write_text(text.replace(".ends refsw", "xcwwell well vss cparasitic c=45f\n.ends refsw"))
-    monkeypatch.setattr(draw_layout, "SCHEMATIC", changed)
+    monkeypatch.setattr(block, "SCHEMATIC", changed)
     with pytest.raises(ValueError, match="cparasitic"):
-        draw_layout.main(["refsw", "--output", str(tmp_path)])
+        drawing.main(["refsw", "--output", str(tmp_path)])

@@ -55,8 +55,9 @@ benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/s
 | benches/ | the benches of the rows: plain decks and the command benches of signoff |
 | leaps/ | the measurement code the benches share (the stress, hold and switching figures among them), the model's runner and fit, and the noise estimate |
 | signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml and refsw.toml (the drawn cells alone), pending |
-| doc/ | the datasheet, the design review record, one note a design failure, the layout pictures (rendered by `scripts/draw_layout.py --png doc`) and the datasheet's curves in doc/plots (`make plots`) |
-| scripts/ | the layout script of cdac and refsw, the rule script, the cell mapping, the crossing runs, the model records, the plots, the comparator noise estimate and the array's switching-energy estimate |
+| doc/ | the datasheet, the design review record, one note a design failure, the layout pictures (rendered by `python3 -m layout --png doc`) and the datasheet's curves in doc/plots (`make plots`) |
+| layout/ | one drawing script a block and kit.py, the kit's layers, via stacks and device calls that they share (`make layout`) |
+| scripts/ | the rule script, the cell mapping, the crossing runs, the model records, the plots, the comparator noise estimate and the array's switching-energy estimate |
 | crossings/ | the crossing corners and their committed results (`make crossings`) |
 | tests/ | tests of the measurement code, the array's switching estimate, the search, the cell mapping, the stress bench, the layout and rule scripts, the logic bench's reading, and the planted faults (tests/faults) |
 
