@@ -80,12 +80,6 @@ xtm1o t1n t1 vdd vss bps_inv
 xtm0 trim0 trim_sample t0n vdd vss bps_nor2
 xtm0o t0n t0 vdd vss bps_inv
 
-* estimated wire loads, about 0.2 fF/um of metal2
-xcwtgon tgon vss cparasitic c=8f
-xcwtgonb tgonb vss cparasitic c=8f
-xcwdrvon drvon vss cparasitic c=10f
-xcwdrvonb drvonb vss cparasitic c=10f
-xcwvin vin vss cparasitic c=20f
 .ends bpswitch
 
 * pmos at 0.2 um length: a quarter of the 0.13 um leakage at ff, 85 c
