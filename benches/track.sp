@@ -19,6 +19,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vtop top 0 {vdd}
 vhalf half 0 {vdd/2}
+vedge edge 0 {0.95*vdd}
 vsource vin_s 0 pwl(0 0 {rise0} 0 {rise0 + 1n} {vdd} {rise0 + 12*period} {vdd} {rise0 + 12*period + 1n} 0)
 rsource vin_s vin 1k
 cpad vin 0 10p
@@ -41,39 +42,41 @@ xarray top b8 b7 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 0 cdac
 
 .control
 set num_threads=1
-save v(xdut.tgon) v(half) v(vdd) v(vin) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+save v(xdut.tgon) v(half) v(edge) v(vdd) v(vin) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 tran 1n 11.9u 0 2n
 
 * measures
-* the tgs turn off where tgon falls through half the supply, once a conversion
-let first_rise = 200n
-let second_rise = 200n + 12/1.2e6
+* the edge starts where tgon has fallen to 95% of the supply: the plates are
+* read there, before the edge's own coupling moves them, since m1 has frozen
+* the charge on top by then. the half-supply crossing checks the sequence
 meas tran supply find v(vdd) at=100n
+meas tran edge_up when v(xdut.tgon)=v(edge) fall=1
+meas tran edge_down when v(xdut.tgon)=v(edge) fall=2
 meas tran off_up when v(xdut.tgon)=v(half) fall=1
 meas tran off_down when v(xdut.tgon)=v(half) fall=2
 meas tran tgon_up max v(xdut.tgon) from=200n to=1.8u
 meas tran start_up find v(b8) at=199n
 meas tran start_down find v(b8) at=10.19u
-meas tran vin_up find v(vin) at=off_up
-meas tran vin_down find v(vin) at=off_down
-meas tran b8_up find v(b8) at=off_up
-meas tran b7_up find v(b7) at=off_up
-meas tran b6_up find v(b6) at=off_up
-meas tran b5_up find v(b5) at=off_up
-meas tran b4_up find v(b4) at=off_up
-meas tran b3_up find v(b3) at=off_up
-meas tran b2_up find v(b2) at=off_up
-meas tran b1_up find v(b1) at=off_up
-meas tran b0_up find v(b0) at=off_up
-meas tran b8_down find v(b8) at=off_down
-meas tran b7_down find v(b7) at=off_down
-meas tran b6_down find v(b6) at=off_down
-meas tran b5_down find v(b5) at=off_down
-meas tran b4_down find v(b4) at=off_down
-meas tran b3_down find v(b3) at=off_down
-meas tran b2_down find v(b2) at=off_down
-meas tran b1_down find v(b1) at=off_down
-meas tran b0_down find v(b0) at=off_down
+meas tran vin_up find v(vin) at=edge_up
+meas tran vin_down find v(vin) at=edge_down
+meas tran b8_up find v(b8) at=edge_up
+meas tran b7_up find v(b7) at=edge_up
+meas tran b6_up find v(b6) at=edge_up
+meas tran b5_up find v(b5) at=edge_up
+meas tran b4_up find v(b4) at=edge_up
+meas tran b3_up find v(b3) at=edge_up
+meas tran b2_up find v(b2) at=edge_up
+meas tran b1_up find v(b1) at=edge_up
+meas tran b0_up find v(b0) at=edge_up
+meas tran b8_down find v(b8) at=edge_down
+meas tran b7_down find v(b7) at=edge_down
+meas tran b6_down find v(b6) at=edge_down
+meas tran b5_down find v(b5) at=edge_down
+meas tran b4_down find v(b4) at=edge_down
+meas tran b3_down find v(b3) at=edge_down
+meas tran b2_down find v(b2) at=edge_down
+meas tran b1_down find v(b1) at=edge_down
+meas tran b0_down find v(b0) at=edge_down
 
 * figures
 * the charge that each group's plate still owes top, in units of the lsb's charge
@@ -83,8 +86,8 @@ let sum_down = 128*b8_down + 64*b7_down + 32*b6_down + 16*b5_down + 8*b4_down + 
 let error_up_lsb = abs(sum_up) / supply
 let error_down_lsb = abs(sum_down) / supply
 let error_lsb = max(error_up_lsb, error_down_lsb)
-let sample_edge_up = first_rise + 2/1.2e6
-let sample_edge_down = second_rise + 2/1.2e6
+let sample_edge_up = 200n + 2/1.2e6
+let sample_edge_down = 200n + 14/1.2e6
 
 * set-up: plates at the far rail before each step, the tgs fully on, turned
 * off by the sequence after the sampling edge, and the pin settled
@@ -101,7 +104,7 @@ if tgon_up < 0.95*supply
   echo "track: tgon reached only $&tgon_up V"
   let ready = 0
 end
-if off_up < sample_edge_up or off_up > sample_edge_up + 50n or off_down < sample_edge_down or off_down > sample_edge_down + 50n
+if edge_up < sample_edge_up or off_up > sample_edge_up + 50n or edge_down < sample_edge_down or off_down > sample_edge_down + 50n
   echo "track: the tgs turned off at $&off_up s and $&off_down s, away from the sampling edges"
   let ready = 0
 end

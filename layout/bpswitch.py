@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layout import cdac
 from layout.kit import *  # noqa: F401,F403
 
 SCHEMATIC = ROOT / "ip" / "bpswitch.spice"
@@ -83,7 +84,7 @@ def flatten(path, name):
     return ports, expand(name, "", ports, {})
 
 
-def device(pen, kit, nodes, model, sizes, origin, rail):
+def device(pen, kit, nodes, model, sizes, origin, rail, high):
     """One MOS at origin (its active's lower left), the rail side on the left
     stripe. Returns its terminals as (net, x, y) and its active's top."""
     drain, gate, source, _ = nodes
@@ -112,7 +113,6 @@ def device(pen, kit, nodes, model, sizes, origin, rail):
         pen.box(METAL1, left - 0.105, low - 0.145, left + 0.105, stripes[0].bottom + 0.1)
         pen.square(VIA1, left, low, VIA)
         terminals.append((source, left, low))
-    high = top + 0.75
     pen.box(METAL1, right - 0.105, stripes[-1].top - 0.1, right + 0.105, high + 0.145)
     pen.square(VIA1, right, high, VIA)
     terminals.append((drain, right, high))
@@ -148,7 +148,7 @@ def columns(devices):
     result = shared
     for group in GROUPS:
         index = group[1]
-        if group.startswith("b") and f"xdr{index}" + ".xoutn" in names:
+        if group.startswith("b") and f"xdr{index}.xoutn" in names:
             lower = [take(name.format(index)) for name in DRIVER_N]
             upper = [take(name.format(index)) for name in DRIVER_P]
         elif group == "b0":
@@ -166,8 +166,6 @@ def columns(devices):
 
 def pins_of_array():
     """{name: x} of the array's group pins, from its own drawing."""
-    from layout import cdac
-
     layout = db.Layout()
     layout.dbu = 0.001
     cell = cdac.draw(layout)
@@ -204,7 +202,7 @@ def draw(layout):
     bases, y = [], 0.0
     for region in (0, 1):
         for level, height in enumerate(heights(region)):
-            bases.append((region, level, y))
+            bases.append((region, level, y, y + max(height, 0.3) + 0.75))
             y += max(height, 0.3) + LEVEL_SPACE
     top_edge = y - LEVEL_SPACE + 0.9 + EDGE
     bottom_edge = RAIL - RAIL_WIDTH / 2 - EDGE
@@ -213,14 +211,14 @@ def draw(layout):
     # devices
     terminals = defaultdict(list)
     for column, (group, *regions) in enumerate(plan):
-        for region, level, base in bases:
+        for region, level, base, high in bases:
             entries = regions[region]
             if level >= len(entries):
                 continue
             name, nodes, model, sizes = entries[level]
             rail = vss if region == 0 else vdd
             origin = db.DPoint(lefts[column] + ACTIVE_LEFT, base)
-            for net, x, y in device(pen, kit, nodes, model, sizes, origin, rail)[0]:
+            for net, x, y in device(pen, kit, nodes, model, sizes, origin, rail, high)[0]:
                 terminals[net].append((column, x, y))
                 # a gate on a rail reaches it through a via onto the nearest rail of that net
                 if net in (vdd, vss):
@@ -233,7 +231,7 @@ def draw(layout):
     left_edge, right_edge = lefts[0] - 1.6, lefts[-1] + COLUMN + 1.0
     straps = [left_edge + 0.3, right_edge - 0.3]
     rails = {vss: [], vdd: []}
-    for region, level, base in bases:
+    for region, level, base, _ in bases:
         net = vss if region == 0 else vdd
         rail = db.DBox(left_edge, base + RAIL - RAIL_WIDTH / 2, right_edge, base + RAIL + RAIL_WIDTH / 2)
         pen.box(METAL1, rail.left, rail.bottom, rail.right, rail.top)
@@ -248,6 +246,7 @@ def draw(layout):
     well = cell.dbbox_per_layer(layout.layer(NWELL, 0))
     low = rails[vdd][0].bottom - 0.3
     pen.box(NWELL, left_edge - 0.4, low, right_edge + 0.4, max(well.top, rails[vdd][-1].top + 0.3))
+    top_edge = max(top_edge, well.top)
 
     # buses: a Metal4 line across the columns of each net shared between them,
     # one in each row region where the net has terminals in more than one column
@@ -299,10 +298,10 @@ def draw(layout):
                 span = ys + reached
                 fixed = None
                 if net == group:
-                    span.append(top_edge)
+                    span.append(top_edge - 0.145)
                     fixed = TRACKS[OUTPUT_TRACK]
                 if INPUTS_BELOW.fullmatch(net):
-                    span.append(bottom_edge)
+                    span.append(bottom_edge + 0.145)
                 # short lines are lengthened to the least metal area
                 low, high = min(span), max(span)
                 stretch = max(0, SHORTEST - 0.29 - (high - low)) / 2
