@@ -145,6 +145,8 @@ def columns(devices):
         else:
             shared.append((None, lower, upper))
 
+    # the output devices keep the driven groups' levels in every column, so
+    # that each group's wire to the array has the same length
     result = shared
     for group in GROUPS:
         index = group[1]
@@ -152,12 +154,12 @@ def columns(devices):
             lower = [take(name.format(index)) for name in DRIVER_N]
             upper = [take(name.format(index)) for name in DRIVER_P]
         elif group == "b0":
-            lower = [take("xdr0"), take("xtn0")]
+            lower = [None] * 4 + [take("xdr0"), take("xtn0")]
             upper = [take("xtp0")]
         else:
-            select, buffer = f"xtm{index}", f"xtm{index}o"
-            lower = gate(select, "nmos") + gate(buffer, "nmos")
-            upper = gate(buffer, "pmos") + gate(select, "pmos")
+            select, buffer = gate(f"xtm{index}", "nmos"), gate(f"xtm{index}o", "nmos")
+            lower = select + [None] * (4 - len(select)) + buffer
+            upper = [None] + gate(f"xtm{index}o", "pmos") + gate(f"xtm{index}", "pmos")
         result.append((group, lower, upper))
     if missing := set(names) - used:
         raise ValueError(f"devices in no column: {', '.join(sorted(missing))}")
@@ -197,7 +199,7 @@ def draw(layout):
     # levels: the nMOS rows from y = 0, the pMOS rows above them in one n-well
     def heights(region):
         return [max((entries[region][level][3]["w"] for entries in (column[1:] for column in plan)
-                     if level < len(entries[region])), default=0.3) for level in range(LEVELS)]
+                     if level < len(entries[region]) and entries[region][level]), default=0.3) for level in range(LEVELS)]
 
     bases, y = [], 0.0
     for region in (0, 1):
@@ -213,7 +215,7 @@ def draw(layout):
     for column, (group, *regions) in enumerate(plan):
         for region, level, base, high in bases:
             entries = regions[region]
-            if level >= len(entries):
+            if level >= len(entries) or not entries[level]:
                 continue
             name, nodes, model, sizes = entries[level]
             rail = vss if region == 0 else vdd

@@ -95,11 +95,11 @@ def test_groups_in_order_and_shared_gates_at_the_left(devices):
             assert {f"xtn{index}", f"xtp{index}", f"xdr{index}.xoutn", f"xdr{index}.xoutp"} <= names
 
 
-def test_driven_groups_have_equal_wires_to_the_array(bpswitch):
+def test_groups_have_equal_wires_to_the_array(bpswitch):
     found = labels(bpswitch)
     wires = region(bpswitch, kit.METAL3)
     lengths = []
-    for group in DRIVEN:
+    for group in block.GROUPS:
         (_, x, y), = found[group]
         point = db.Region(db.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01).to_itype(bpswitch.dbu))
         wire, = wires.interacting(point).each()
