@@ -1,4 +1,4 @@
-"""The bottom-plate switches: one column a group under the array's pin, the shared gates at the left end."""
+"""The bottom-plate switches, one column a group under the array's pin and the shared gates at the left end."""
 
 import re
 from collections import defaultdict

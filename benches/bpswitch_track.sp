@@ -93,23 +93,23 @@ let sample_edge_down = 200n + 14/1.2e6
 * off by the sequence after the sampling edge, and the pin settled
 let ready = 1
 if start_up > 0.02*supply
-  echo "track: b8 at $&start_up V before the step up"
+  echo "bpswitch_track: b8 at $&start_up V before the step up"
   let ready = 0
 end
 if start_down < 0.98*supply
-  echo "track: b8 at $&start_down V before the step down"
+  echo "bpswitch_track: b8 at $&start_down V before the step down"
   let ready = 0
 end
 if tgon_up < 0.95*supply
-  echo "track: tgon reached only $&tgon_up V"
+  echo "bpswitch_track: tgon reached only $&tgon_up V"
   let ready = 0
 end
 if edge_up < sample_edge_up or off_up > sample_edge_up + 50n or edge_down < sample_edge_down or off_down > sample_edge_down + 50n
-  echo "track: the tgs turned off at $&off_up s and $&off_down s, away from the sampling edges"
+  echo "bpswitch_track: the tgs turned off at $&off_up s and $&off_down s, away from the sampling edges"
   let ready = 0
 end
 if abs(vin_up - supply) > 1m or abs(vin_down) > 1m
-  echo "track: the pin stood at $&vin_up V and $&vin_down V"
+  echo "bpswitch_track: the pin stood at $&vin_up V and $&vin_down V"
   let ready = 0
 end
 if ready = 1
