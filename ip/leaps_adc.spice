@@ -23,7 +23,8 @@ xref top sample released boosted vdd_reference vss refsw
 * dec is 1 while top is below vdd, so the trial bit stays
 xcomp vdd_reference top ckc dec vdd_comparator vss comparator
 
-* routed control wires across the macro, about 0.2 fF/um
+* estimated wires between the blocks, about 0.2 fF/um, kept until the macro is
+* assembled and its own wiring extracted
 xcwtrack track vss cparasitic c=30f
 xcwsample sample vss cparasitic c=30f
 xcwckc ckc vss cparasitic c=30f
