@@ -7,7 +7,9 @@
 * 0.02 nA/um off current
 xhead vddl pd vdd vdd sg13_hv_pmos w=60u l=0.5u ng=12
 
-* vddl decoupling, about 10 pF of thin gate oxide
+* vddl decoupling: a thin-oxide nmos with its source, drain and bulk on vss,
+* 800 um2 of gate. the kit's model gives 10.1 pF at tt (bench pwrsw_decoupling).
+* its gate tunnelling draws 0.32 ua at tt and 2.8 ua at ff_hot while vddl is up
 xdec vss vddl vss vss sg13_lv_nmos w=80u l=10u ng=8
 
 * pd inverter on vdd, long pmos for leakage
@@ -51,8 +53,4 @@ xcldout1 dout1 pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xcldout0 dout0 pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xcldone done pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xclready ready pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-
-* estimated wire loads
-xcwpd pd vss cparasitic c=40f
-xcwvddl vddl vss cparasitic c=200f
 .ends pwrsw

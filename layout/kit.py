@@ -370,3 +370,7 @@ def render(gds, png, shown):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), 800, 760)
+
+
+# high-resistance poly: plus, minus and the substrate
+TERMINALS["rhigh"] = 3
