@@ -3,12 +3,13 @@
 .subckt pwrsw pd vddl rst_n track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vdd vss
 
-* header: 10 pF of vddl settled within about 60 ns at ss, 1.1 v; hv for its
-* 0.02 nA/um off current
+* header: vddl within 1% of vdd 42 ns after pd falls at ss_cold, extracted,
+* with the logic as its load (bench pwrsw_wake). hv for its 0.02 nA/um off current
 xhead vddl pd vdd vdd sg13_hv_pmos w=60u l=0.5u ng=12
 
 * vddl decoupling: a thin-oxide nmos with its source, drain and bulk on vss,
-* 800 um2 of gate. the kit's model gives 10.1 pF at tt (bench pwrsw_decoupling).
+* 800 um2 of gate. the kit's model gives 10.1 pF at tt and 9.8 to 10.4 pF over
+* the four corners (bench pwrsw_decoupling).
 * its gate tunnelling draws 0.32 ua at tt and 2.8 ua at ff_hot while vddl is up
 xdec vss vddl vss vss sg13_lv_nmos w=80u l=10u ng=8
 

@@ -11,15 +11,19 @@ SCHEMATIC = ROOT / "ip" / "pwrsw.spice"
 RESISTOR_DROP = 3.2
 RETURN_DROP = 1.2
 FEED_PITCH = 0.8
+# the rhigh PCell's implants reach 0.61 um past the bar, and its contacts sit 0.28 um past it
+RESISTOR_END = 0.61
+RESISTOR_CONTACT = 0.28
 
 
 def resistor(pen, kit, sizes, left, y):
-    """The rhigh bar from left to the right, with a Metal2 pad beyond each end; returns the pads' centres."""
-    body = sizes["l"]
-    kit.place(pen.cell, "rhigh", db.DTrans(db.DTrans.R90, db.DVector(left + body + 0.61, y - sizes["w"] / 2)),
-              w=sizes["w"], l=body, b=0)
+    """The rhigh bar along x from left, with a Metal2 pad beyond each end; returns the pads' centres."""
+    start = left + RESISTOR_END
+    end = start + sizes["l"]
+    kit.place(pen.cell, "rhigh", db.DTrans(db.DTrans.R90, db.DVector(end, y - sizes["w"] / 2)),
+              w=sizes["w"], l=sizes["l"], b=0)
     pads = []
-    for outward, contact_x in ((-1, left + 0.33), (1, left + body + 0.89)):
+    for outward, contact_x in ((-1, start - RESISTOR_CONTACT), (1, end + RESISTOR_CONTACT)):
         x = contact_x + outward * 0.3
         pen.box(METAL1, min(x, contact_x) - 0.2, y - 0.23, max(x, contact_x) + 0.2, y + 0.23)
         pen.stack(x, y, 0, 1)
@@ -35,7 +39,7 @@ def draw(layout):
     cell = layout.create_cell("pwrsw")
     pen = Pen(layout, cell)
 
-    # nMOS on vss below the tracks; pMOS above them, by bulk, in two n-wells
+    # nMOS on vss below the tracks, pMOS above them in an n-well for each bulk
     lower, vddl_group, vdd_group = [], [tap_part(layout, "vddl_tap", vddl)], []
     hold_resistor = None
     for name, nodes, model, sizes in devices:
