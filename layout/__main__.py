@@ -8,7 +8,7 @@ import klayout.db as db
 
 from layout.kit import ROOT, render
 
-BLOCKS = ["cdac", "refsw", "bpswitch"]
+BLOCKS = ["cdac", "refsw", "bpswitch", "pwrsw"]
 
 
 def main(arguments=None):

@@ -5,6 +5,7 @@ import re
 import shutil
 import sys
 import tempfile
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -52,7 +53,7 @@ def square(x, y, side):
 
 
 KIT_PCELLS = "ihp-sg13g2/libs.tech/klayout/python"
-TERMINALS = {"sg13_hv_pmos": 4, "sg13_hv_nmos": 4, "sg13_lv_pmos": 4, "sg13_lv_nmos": 4, "cap_cmim": 2}
+TERMINALS = {"sg13_hv_pmos": 4, "sg13_hv_nmos": 4, "sg13_lv_pmos": 4, "sg13_lv_nmos": 4, "cap_cmim": 2, "rhigh": 3}
 PCELL = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
@@ -339,6 +340,38 @@ def place_row(pen, parts, left, base, mirror):
     band = db.DBox(left - 5, base - sign * 0.62, right + 5, base + sign * 100).to_itype(pen.layout.dbu)
     pen.cell.shapes(pen.layout.layer(THICK_OXIDE, 0)).insert(thick.merged().sized(grow).sized(-grow) & db.Region(band))
     return terminals, rail
+
+
+def route(pen, terminals, bottom, stack_y, pins):
+    """A Metal3 track for each net between the rows. Terminals below reach it on
+    Metal2, those above on Metal4; the nets in `pins` run on to the left edge."""
+    spans = defaultdict(list)
+    for net, x, *_ in terminals:
+        spans[net].append(x)
+    lonely = [net for net, places in spans.items() if len(places) < 2 and net not in pins]
+    if lonely:
+        raise ValueError(f"nets with one terminal: {', '.join(sorted(lonely))}")
+    order = sorted(spans, key=lambda net: min(spans[net]))
+    track_y = {net: bottom + 0.3 + index * TRACK_PITCH for index, net in enumerate(order)}
+    for net, x, y, side in terminals:
+        level_y = track_y[net]
+        if side == "below":
+            pen.box(METAL2, x - LINE / 2, y - 0.145, x + LINE / 2, level_y + 0.145)
+            pen.square(VIA2, x, level_y, VIA)
+            continue
+        if side == "above":
+            pen.box(METAL2, x - LINE / 2, stack_y - 0.145, x + LINE / 2, y + 0.145)
+            pen.square(VIA2, x, stack_y, VIA)
+            pen.box(METAL3, x - LINE / 2, stack_y - 0.36, x + LINE / 2, stack_y + 0.36)
+            pen.square(VIA3, x, stack_y, VIA)
+            y = stack_y
+        pen.box(METAL4, x - LINE / 2, level_y - 0.145, x + LINE / 2, y + 0.145)
+        pen.square(VIA3, x, level_y, VIA)
+    for net in order:
+        left = 0.0 if net in pins else min(spans[net]) - 0.15
+        pen.box(METAL3, left, track_y[net] - LINE / 2, max(spans[net]) + 0.15, track_y[net] + LINE / 2)
+    for pin in pins:
+        pen.label(METAL3, db.DBox(0, track_y[pin] - LINE / 2, 1.0, track_y[pin] + LINE / 2), pin)
 
 
 def finish(cell, kit):

@@ -1,7 +1,5 @@
 """The boosted reference switch M1, its bootstrap capacitor and pump, and the senses."""
 
-from collections import defaultdict
-
 import klayout.db as db
 
 from layout.kit import *  # noqa: F401,F403
@@ -39,38 +37,6 @@ def switch(pen, kit, sizes, origin):
     pen.box(METAL1, polys[0].left, gate_y - 0.2, gate_end + 0.15, gate_y + 0.2)
     pen.square(VIA1, gate_end, gate_y, VIA)
     return active, source_bar, drain_bar, db.DPoint(gate_end, gate_y)
-
-
-def route(pen, terminals, bottom, stack_y, pins):
-    """A Metal3 track for each net between the rows. Terminals below reach it on
-    Metal2, those above on Metal4; the nets in `pins` run on to the left edge."""
-    spans = defaultdict(list)
-    for net, x, *_ in terminals:
-        spans[net].append(x)
-    lonely = [net for net, places in spans.items() if len(places) < 2 and net not in pins]
-    if lonely:
-        raise ValueError(f"nets with one terminal: {', '.join(sorted(lonely))}")
-    order = sorted(spans, key=lambda net: min(spans[net]))
-    track_y = {net: bottom + 0.3 + index * TRACK_PITCH for index, net in enumerate(order)}
-    for net, x, y, side in terminals:
-        level_y = track_y[net]
-        if side == "below":
-            pen.box(METAL2, x - LINE / 2, y - 0.145, x + LINE / 2, level_y + 0.145)
-            pen.square(VIA2, x, level_y, VIA)
-            continue
-        if side == "above":
-            pen.box(METAL2, x - LINE / 2, stack_y - 0.145, x + LINE / 2, y + 0.145)
-            pen.square(VIA2, x, stack_y, VIA)
-            pen.box(METAL3, x - LINE / 2, stack_y - 0.36, x + LINE / 2, stack_y + 0.36)
-            pen.square(VIA3, x, stack_y, VIA)
-            y = stack_y
-        pen.box(METAL4, x - LINE / 2, level_y - 0.145, x + LINE / 2, y + 0.145)
-        pen.square(VIA3, x, level_y, VIA)
-    for net in order:
-        left = 0.0 if net in pins else min(spans[net]) - 0.15
-        pen.box(METAL3, left, track_y[net] - LINE / 2, max(spans[net]) + 0.15, track_y[net] + LINE / 2)
-    for pin in pins:
-        pen.label(METAL3, db.DBox(0, track_y[pin] - LINE / 2, 1.0, track_y[pin] + LINE / 2), pin)
 
 
 def draw(layout):
