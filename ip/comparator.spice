@@ -7,7 +7,9 @@
 xtail tail ckc vss vss sg13_hv_nmos w=0.3u l=1u ng=1
 
 * input pair
-* hv because inn reaches 1.5 vdd + 0.3 v, 8/1 for about 3.5 mv sigma
+* hv because inn reaches 1.5 vdd + 0.3 v, 8/1 for about 3.5 mv sigma. the layout
+* draws it as a cross-quad with a dummy finger at each row end, gate, source and
+* drain on the neighbouring drain, so LVS drops the dummies and they stay out of here
 xin_p int_p inp tail vss sg13_hv_nmos w=8u l=1u ng=2
 xin_n int_n inn tail vss sg13_hv_nmos w=8u l=1u ng=2
 
@@ -41,12 +43,5 @@ xnb_pu1 decb lat_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnb_pu2 decb dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnb_pd1 decb lat_n nb_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xnb_pd2 nb_mid dec vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* estimated wire loads, about 0.2 fF/um of metal1 and metal2
-xcwlat_p lat_p vss cparasitic c=3f
-xcwlat_n lat_n vss cparasitic c=3f
-xcwdecb decb vss cparasitic c=3f
-xcwna na_mid vss cparasitic c=0.5f
-xcwnb nb_mid vss cparasitic c=0.5f
 
 .ends comparator

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from layout.kit import ROOT, render
 
-BLOCKS = ["cdac", "refsw"]
+BLOCKS = ["cdac", "refsw", "comparator"]
 
 
 def main(arguments=None):

@@ -37,6 +37,7 @@ The figures come from one `.ci/run` on a clean clone of revision 6e4691b with an
 | cb_tenth_stress | refsw's Cb drawn at a tenth | device_stress: the gate shifter's fight takes the same charge from a tenth of the well's capacitance, so the well undershoots VDD when it is let down after a search and forward-biases M1's and M2's VDD-side junctions (0.55 V at tt and 1.3 V, 14 ns after SAMPLE falls) |
 | cb_tenth | the same patch | missed by top_plate_leakage: the held well still stands above TOP at 1.5 VDD (0.29 V over it at ff_hot and 1.3 V, 0.026 LSB), so no charge leaves TOP. It stays in signoff/pending as a listed miss |
 | shield_tie | shield tie removed in the cdac layout | LVS of cdac |
+| comparator_int_detour | int_p routed the long way round in the comparator layout | comparator_offset |
 | sar_reset | reset removed from one SAR register bit | logic_reset |
 
 ## Logic flow
@@ -54,7 +55,7 @@ benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/s
 | flow/ | the OpenROAD flow configuration, SDC and hooks of sar_ctrl |
 | benches/ | the benches of the rows: plain decks and the command benches of signoff |
 | leaps/ | the measurement code the benches share (the stress, hold and switching figures among them), the model's runner and fit, and the noise estimate |
-| signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml and refsw.toml (the drawn cells alone), pending |
+| signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml, refsw.toml and comparator.toml (the drawn cells alone), pending |
 | doc/ | the datasheet, the design review record, one note a design failure, the layout pictures (rendered by `python3 -m layout --png doc`) and the datasheet's curves in doc/plots (`make plots`) |
 | layout/ | one drawing script a block and kit.py, the kit's layers, via stacks and device calls that they share (`make layout`) |
 | scripts/ | the rule script, the cell mapping, the crossing runs, the model records, the plots, the comparator noise estimate and the array's switching-energy estimate |
