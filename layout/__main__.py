@@ -8,7 +8,7 @@ import klayout.db as db
 
 from layout.kit import ROOT, render
 
-BLOCKS = ["cdac", "refsw", "bpswitch", "pwrsw"]
+BLOCKS = ["cdac", "refsw", "comparator", "bpswitch", "pwrsw"]
 
 
 def main(arguments=None):
