@@ -120,8 +120,8 @@ xpb y b mid vdd sg13_lv_pmos w=1u l=0.2u ng=1
 .subckt bps_nandb a b y vdd vss
 xia ab a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpa ab a vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
-xnb y b mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xnab mid ab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnb y b mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 xpab y ab vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 .ends bps_nandb

@@ -23,14 +23,23 @@ BUS_PITCH = 0.45
 # the least length of a 0.2 um line for the 0.144 um2 of M2.d and M3.d
 SHORTEST = 0.75
 
-# each group's devices, lowest level first, in the nMOS rows and then the pMOS rows
-DRIVER_N = ["xdr{0}.xdnd", "xdr{0}.xdne", "xdr{0}.xupn", "xdr{0}.xupe", "xdr{0}.xoutn", "xtn{0}"]
-DRIVER_P = ["xtp{0}", "xdr{0}.xoutp", "xdr{0}.xupd", "xdr{0}.xupp", "xdr{0}.xdnp2", "xdr{0}.xdnp1"]
+# each group's devices, lowest level first, in the nMOS rows and then the pMOS rows.
+# the rail-side device of each stack sits below its partner, so that the stack
+# node is a short track between adjacent levels. spanning two levels, beside
+# the pd track, it took 1.1 fF from pd and fell 0.48 v under ground at ss_cold
+# when the drivers were disabled
+DRIVER_N = ["xdr{0}.xdnd", "xdr{0}.xdne", "xdr{0}.xupe", "xdr{0}.xupn", "xdr{0}.xoutn", "xtn{0}"]
+DRIVER_P = ["xtp{0}", "xdr{0}.xoutp", "xdr{0}.xupd", "xdr{0}.xupp", "xdr{0}.xdnp1", "xdr{0}.xdnp2"]
 GROUPS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0"]
 SHARED = ["xtrb", "xreq", "xreqb", "xidle", "xdreq", "xtg", "xdrv", "xtgd1", "xtgd2", "xdrd1", "xdrd2",
           "xtgb", "xdrb", "xsel", "xselt"]
 INPUTS_BELOW = re.compile(r"d\d|trim\d")
 INPUTS_LEFT = ("vin", "track", "sample", "released", "boosted")
+# the predrivers' outputs run the column's height beside the code bit that
+# switches them. next to its track, pd took 8.8 fF from d7 and was kicked
+# 0.35 v under ground at ss_cold, so they take tracks from the far side, short
+# of the last, which lies beside the next column's code bit
+PREDRIVER = re.compile(r"xdr\d\.(pd|pub)")
 
 
 def flatten(path, name):
@@ -331,7 +340,12 @@ def assign(pen, left, wanted, column):
     ends = {index: [] for index in range(len(TRACKS))}
     chosen = {}
     for net, low, high, fixed, places, bus_ys in sorted(wanted, key=lambda item: (item[3] is None, item[1])):
-        choices = [TRACKS.index(fixed)] if fixed is not None else range(len(TRACKS))
+        if fixed is not None:
+            choices = [TRACKS.index(fixed)]
+        elif PREDRIVER.fullmatch(net):
+            choices = range(len(TRACKS) - 2, -1, -1)
+        else:
+            choices = range(len(TRACKS))
         for index in choices:
             if all(high + 0.5 <= other_low or other_high + 0.5 <= low for other_low, other_high in ends[index]):
                 break
