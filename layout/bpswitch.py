@@ -40,6 +40,10 @@ INPUTS_LEFT = ("vin", "track", "sample", "released", "boosted")
 # 0.35 v under ground at ss_cold, so they take tracks from the far side, short
 # of the last, which lies beside the next column's code bit
 PREDRIVER = re.compile(r"xdr\d\.(pd|pub)")
+# every other track first, so long lines keep a track between them where the
+# column has room. trackb took 6.3 fF from track beside it and was kicked
+# 0.28 v under ground as track fell
+SPREAD = list(range(0, len(TRACKS), 2)) + list(range(1, len(TRACKS), 2))
 
 
 def flatten(path, name):
@@ -345,7 +349,7 @@ def assign(pen, left, wanted, column):
         elif PREDRIVER.fullmatch(net):
             choices = range(len(TRACKS) - 2, -1, -1)
         else:
-            choices = range(len(TRACKS))
+            choices = SPREAD
         for index in choices:
             if all(high + 0.5 <= other_low or other_high + 0.5 <= low for other_low, other_high in ends[index]):
                 break
