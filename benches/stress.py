@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Voltage ratings of every MOS device over back-to-back conversions, input steps and power-down."""
+"""Voltage ratings of every MOS device over conversions with full-scale input steps, and over power-down."""
 
 import csv
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
@@ -18,20 +19,26 @@ PD_LENGTH = 2e-6
 INPUT_EDGE = 1e-9
 INPUT_HOLD = 20e-9
 WAKE_CYCLES = 3
+# three decks, run side by side
+PARTS = ("step_up", "step_down", "power_down")
 WELL, TOP, BOOSTED, SAMPLE = "xdut.xcore.xref.well", "xdut.xcore.top", "xdut.xcore.boosted", "xdut.xcore.sample"
 SEARCH_NODES = [WELL, TOP, BOOSTED, SAMPLE]
 
 
 class Schedule:
-    """Edge times of back-to-back conversions.
+    """Edge times of one of the bench's decks, each a conversion from power-up.
 
-    READY needs two clock edges after reset, so the first conversion starts at
-    the third rising edge. The input steps full scale 20 ns after rise 2 of
-    the first two conversions, once up and once down, just after the input
-    switches have opened.
+    READY needs two clock edges after reset, so the conversion starts at the
+    third rising edge. In the step decks the input steps full scale 20 ns
+    after rise 2, just after the input switches have opened, and the run goes
+    on through the next conversion's track phase and sampling edge. In the
+    power-down deck PD rises in cycle 3 and falls 2 us later.
     """
 
-    def __init__(self):
+    def __init__(self, part):
+        if part not in PARTS:
+            raise ValueError(f"no stress deck {part!r}")
+        self.part = part
         self.launch = CLOCK_START + 2 * PERIOD
 
     def rise(self, conversion, cycle):
@@ -41,16 +48,12 @@ class Schedule:
         return self.rise(conversion, 11) + PERIOD / 2
 
     @property
-    def step_up(self):
+    def step(self):
         return self.rise(0, 2) + INPUT_HOLD
 
     @property
-    def step_down(self):
-        return self.rise(1, 2) + INPUT_HOLD
-
-    @property
     def pd_high(self):
-        return self.rise(2, 3) + PD_DELAY
+        return self.rise(0, 3) + PD_DELAY
 
     @property
     def pd_low(self):
@@ -58,24 +61,46 @@ class Schedule:
 
     @property
     def stop(self):
-        return self.pd_low + WAKE_CYCLES * PERIOD
+        if self.part == "power_down":
+            return self.pd_low + WAKE_CYCLES * PERIOD
+        return self.rise(1, 3)
 
 
 def build_deck(corner, schedule, nodes):
     vdd = corner.vdd
     stop = schedule.stop
-    vin = [(0, 0.0), (schedule.step_up, 0.0), (schedule.step_up + INPUT_EDGE, vdd),
-           (schedule.step_down, vdd), (schedule.step_down + INPUT_EDGE, 0.0), (stop, 0.0)]
-    pd = [(0, vdd), (100e-9, vdd), (100e-9 + EDGE, 0.0),
-          (schedule.pd_high, 0.0), (schedule.pd_high + EDGE, vdd),
-          (schedule.pd_low, vdd), (schedule.pd_low + EDGE, 0.0), (stop, 0.0)]
+    start, end = {"step_up": (0.0, vdd), "step_down": (vdd, 0.0), "power_down": (0.0, 0.0)}[schedule.part]
+    vin = [(0, start), (schedule.step, start), (schedule.step + INPUT_EDGE, end), (stop, end)]
+    pd = [(0, vdd), (100e-9, vdd), (100e-9 + EDGE, 0.0)]
+    if schedule.part == "power_down":
+        pd += [(schedule.pd_high, 0.0), (schedule.pd_high + EDGE, vdd),
+               (schedule.pd_low, vdd), (schedule.pd_low + EDGE, 0.0)]
+    pd.append((stop, 0.0))
     body = pin_drivers(vdd, TRIM_MIDDLE, pd_points=pd, clk_start=CLOCK_START,
                        start_points=[(0, vdd), (stop, vdd)],
                        vin_source=f"vin vin_src 0 {pwl(vin)}")
     vectors = [f"v({node})" for node in nodes]
     prints = ["set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES} {' '.join(vectors)}"]
-    return deck("leaps device stress", corner, body, f".include {COSIM_LOGIC}", vectors,
-                f"tran 1n {stop:.6g} 0 20n", prints)
+    return deck(f"leaps device stress, {schedule.part.replace('_', ' ')}", corner, body,
+                f".include {COSIM_LOGIC}", vectors, f"tran 1n {stop:.6g} 0 20n", prints)
+
+
+def run_part(corner, folder, part, nodes):
+    """One deck in its own folder; returns its schedule, times and voltages."""
+    schedule = Schedule(part)
+    folder.mkdir(parents=True, exist_ok=True)
+    waves = folder / WAVES
+    if waves.exists():
+        waves.unlink()
+    run_deck(folder, "stress", build_deck(corner, schedule, nodes), [])
+    times, voltages = stress.read_waveforms(waves)
+    missing = [node for node in nodes if node not in voltages]
+    if missing:
+        raise stress.StressError(f"{waves}: {len(missing)} saved nodes missing, "
+                                 + ", ".join(missing[:8]))
+    if times[-1] < schedule.stop * 0.999:
+        raise stress.StressError(f"{waves} ends at {times[-1]:.6g} s, before {schedule.stop:.6g} s")
+    return schedule, times, voltages
 
 
 def read_code(times, voltages, time, vdd):
@@ -83,13 +108,13 @@ def read_code(times, voltages, time, vdd):
     return measure.bits_to_code(bits)
 
 
-def write_table(path, results):
+def write_table(path, results, parts):
     with path.open("w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["device", "model", "check", "stress_v", "limit_v", "margin_v", "time_s"])
+        writer.writerow(["device", "model", "check", "stress_v", "limit_v", "margin_v", "deck", "time_s"])
         for item in results:
             writer.writerow([item.device, item.model, item.check, f"{item.stress:.5f}",
-                             f"{item.limit:.3f}", f"{item.margin:.5f}", f"{item.time:.6e}"])
+                             f"{item.limit:.3f}", f"{item.margin:.5f}", parts[item], f"{item.time:.6e}"])
 
 
 def main():
@@ -106,23 +131,16 @@ def main():
         if name not in nodes:
             nodes.append(name)
 
-    schedule = Schedule()
-    waves = folder / WAVES
-    if waves.exists():
-        waves.unlink()
-    run_deck(folder, "stress", build_deck(corner, schedule, nodes), [])
+    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+        runs = dict(zip(PARTS, pool.map(lambda part: run_part(corner, folder / part, part, nodes), PARTS)))
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    times, voltages = stress.read_waveforms(waves)
-    missing = [node for node in nodes if node not in voltages]
-    if missing:
-        raise stress.StressError(f"{waves}: {len(missing)} saved nodes missing, "
-                                 + ", ".join(missing[:8]))
-    if times[-1] < schedule.stop * 0.999:
-        raise stress.StressError(f"{waves} ends at {times[-1]:.6g} s, before {schedule.stop:.6g} s")
-
-    results = stress.device_stress(flat.devices, times, voltages)
-    write_table(folder / "stress.csv", results)
+    parts = {}
+    for part, (schedule, times, voltages) in runs.items():
+        for item in stress.device_stress(flat.devices, times, voltages):
+            parts[item] = part
+    results = list(parts)
+    write_table(folder / "stress.csv", results, parts)
     worst = stress.least_margin(results)
     groups = {
         "margin_lv_v": [r for r in results if r.model in stress.LV_MODELS and "forward" not in r.check],
@@ -136,30 +154,34 @@ def main():
     print(f"devices = {len(flat.devices)}")
     for name, group in groups.items():
         print(f"{name} = {stress.least_margin(group).margin:.4f}")
-    print(f"code_low = {read_code(times, voltages, schedule.read(0), corner.vdd)}")
-    print(f"code_high = {read_code(times, voltages, schedule.read(1), corner.vdd)}")
+    for name, part in (("code_low", "step_up"), ("code_high", "step_down")):
+        schedule, times, voltages = runs[part]
+        print(f"{name} = {read_code(times, voltages, schedule.read(0), corner.vdd)}")
     print(f"margin_v = {worst.margin:.4f}")
 
     # well over top while the drivers search, from the sensed boost to sample's fall
-    margin, time = stress.least_difference_while(
-        times, voltages[WELL], voltages[TOP], [voltages[BOOSTED], voltages[SAMPLE]], corner.vdd / 2)
+    margin, time, where = min(
+        (*stress.least_difference_while(times, voltages[WELL], voltages[TOP],
+                                        [voltages[BOOSTED], voltages[SAMPLE]], corner.vdd / 2), part)
+        for part, (_, times, voltages) in runs.items())
     print(f"well_over_top_v = {margin:.4f}")
 
     log = sys.stderr
     print(f"stress: least margin {worst.margin:.4f} V at {worst.device} ({worst.model}), "
           f"{worst.check} at {worst.stress:.4f} V against {worst.limit} V, "
-          f"t = {worst.time * 1e6:.4f} us", file=log)
+          f"t = {worst.time * 1e6:.4f} us in {parts[worst]}", file=log)
     for name, group in groups.items():
         item = stress.least_margin(group)
         print(f"stress: {name[:-2]} at {item.device} {item.check}, {item.stress:.4f} V, "
-              f"t = {item.time * 1e6:.4f} us", file=log)
-    print(f"stress: well over top least at t = {time * 1e6:.4f} us", file=log)
+              f"t = {item.time * 1e6:.4f} us in {parts[item]}", file=log)
+    print(f"stress: well over top least at t = {time * 1e6:.4f} us in {where}", file=log)
     unchecked = ", ".join(f"{count} {kind}" for kind, count in sorted(flat.unchecked.items()))
     skipped = ", ".join(f"{count} {kind}" for kind, count in sorted(flat.skipped.items()))
     print(f"stress: not checked: {unchecked or 'none'}; logic and kit cells left out: "
           f"{skipped or 'none'}", file=log)
-    print(f"stress: {len(times)} time points of {len(nodes)} nodes, ngspice CPU {cpu_seconds:.0f} s",
-          file=log)
+    points = sum(len(times) for _, times, _ in runs.values())
+    print(f"stress: {points} time points of {len(nodes)} nodes in {len(runs)} decks, "
+          f"ngspice CPU {cpu_seconds:.0f} s", file=log)
 
 
 if __name__ == "__main__":
