@@ -157,14 +157,14 @@ Power-down and wake-up
 
 PD high turns off the sg13_hv header that supplies the logic, asserts the logic reset within about 80 ns through the reset hold, and clamps every control and output low. All controls low is the sleep state of every block: refsw is on with its well and Cb precharged to VDD, the transmission gates are off, the bottom plates are at VSS and the comparator is in reset. The analog blocks stay on VDD, with minimum-width LV devices wherever they are off in sleep, so the sleep current is set by leakage.
 
-PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 38 ns (ff_hot) to 61 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up. Until refsw's precharge device conducts, the boosted well charges through the p+ junctions of M1 and M2, which a fast ramp forward-biases: with a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with 0.83 V of forward bias (a stress probe run on the schematic with cdac and refsw extracted, doc/failures/sleep-operating-point.rst). The current is that of the well's 3 pF, and it ends once M2 conducts.
+PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 43 ns (ff_hot) to 76 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up. Until refsw's precharge device conducts, the boosted well charges through the p+ junctions of M1 and M2, which a fast ramp forward-biases: with a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with 0.83 V of forward bias (a stress probe run on the schematic with cdac and refsw extracted, doc/failures/sleep-operating-point.rst). The current is that of the well's 3 pF, and it ends once M2 conducts.
 
 Offset trim
 -----------
 
-TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units). They hold code 21 while the transmission gates are on and move to TRIM[4:0] with the first trial code, so the plates t2 and t0 (2.5 units) leave VDD at every conversion whatever the code. That fixed charge centres the systematic in-place offset, and code 16 is the middle of the range. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Over 20 mismatch samples the codes found were 13 to 19 at ss_cold and 12 to 18 at ff_hot, and the residual after trim was at most 0.27 LSB.
+TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units). They hold code 21 while the transmission gates are on and move to TRIM[4:0] with the first trial code, so the plates t2 and t0 (2.5 units) leave VDD at every conversion whatever the code. That fixed charge centres the systematic in-place offset, and code 16 is the middle of the range. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Over 20 mismatch samples the codes found were 13 to 20 at ss_cold and 11 to 19 at ff_hot, and the residual after trim was at most 0.26 LSB.
 
-The systematic offset has three parts, measured at TOP by the offset_parts deck (``signoff sim signoff/leaps.toml offset_parts`` at each corner on revision 6e4691b, VIN at VDD/2 with the trim pins at the sampling code, so no plate charge reaches TOP). M1's turn-off leaves a pedestal, the well and M1's gate couple onto TOP as they are boosted, and the comparator's kickback pulls TOP down during integration.
+The systematic offset has three parts, measured at TOP by the offset_parts deck (``signoff sim signoff/leaps.toml offset_parts`` at each corner on revision b904ceb, with every analog block extracted, VIN at VDD/2 with the trim pins at the sampling code, so no plate charge reaches TOP). M1's turn-off leaves a pedestal, the well and M1's gate couple onto TOP as they are boosted, and the comparator's kickback pulls TOP down during integration.
 
 .. list-table:: Parts of the in-place offset at TOP, before the centring charge (mV)
    :header-rows: 1
@@ -175,29 +175,29 @@ The systematic offset has three parts, measured at TOP by the offset_parts deck 
      - ff_hot
      - ss_bcs
    * - M1's turn-off pedestal
-     - 5.59
-     - 6.25
-     - 7.79
-     - 6.75
-   * - well and gate coupling
-     - 6.43
-     - 3.13
+     - 5.01
+     - 5.67
      - 7.23
-     - 4.29
+     - 6.14
+   * - well and gate coupling
+     - 6.84
+     - 3.55
+     - 7.64
+     - 4.71
    * - kickback, mean over the first 10 ns of integration
-     - -1.59
-     - -1.02
-     - -2.20
-     - -1.19
+     - -1.33
+     - -0.84
+     - -1.79
+     - -1.00
 
-The centring charge takes 2.5 LSB off at every corner. What is left at code 16 on the nominal sample is -0.25 LSB at tt, -0.54 LSB at ss_cold, +0.14 LSB at ff_hot and -0.21 LSB at ss_bcs (convert, clean-clone ``.ci/run`` of revision 6e4691b). The spread comes mostly from the coupling term and from the MIM corner, since the pedestal and the coupling are MOS and junction charges while the centring charge and the LSB scale with the MIM capacitance. The project row offset_centred (at most 0.5 LSB at every corner) is therefore missed at ss_cold and stands in signoff/pending. A code found at one supply and temperature can leave up to about 0.7 LSB of offset at the other end of the range, so where that matters the search is run again after a change of supply or temperature.
+The centring charge takes 2.5 LSB off at every corner. What is left at code 16 on the nominal sample is -0.03 LSB at tt, ff_hot and ss_bcs and -0.41 LSB at ss_cold (convert, clean-clone ``.ci/run`` of revision b904ceb), within the project row offset_centred (at most 0.5 LSB at every corner). The spread comes mostly from the coupling term and from the MIM corner, since the pedestal and the coupling are MOS and junction charges while the centring charge and the LSB scale with the MIM capacitance. A code found at one supply and temperature can leave up to about 0.4 LSB of offset at the other end of the range, so where that matters the search is run again after a change of supply or temperature.
 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives), ff_hot (ff, 1.3 V, 85 C, bcs passives) and ss_bcs (ss, 1.1 V, -20 C, bcs passives). Every figure comes from ``signoff run signoff/leaps.toml`` in the clean-clone ``.ci/run`` of revision 6e4691b, with no stall retry in any run, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst), before the self-timed sequence and the centring charge, and were not run again.
+The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives), ff_hot (ff, 1.3 V, 85 C, bcs passives) and ss_bcs (ss, 1.1 V, -20 C, bcs passives). Every figure comes from ``signoff run`` in the clean-clone ``.ci/run`` of revision b904ceb, with no stall retry in any run, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst), before the self-timed sequence and the centring charge, and were not run again.
 
-In the source column, "macro" means transistors of the whole macro with cdac and refsw extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads, and "model" means the real-number model fed by the same corner's extracted cdac, in-place trim search and comparator noise estimate.
+In the source column, "macro" means transistors of the whole macro with all five analog blocks extracted from their layouts (capacitance only) and estimated wires between the blocks, and "model" means the real-number model fed by the same corner's extracted cdac, in-place trim search and comparator noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -220,29 +220,29 @@ In the source column, "macro" means transistors of the whole macro with cdac and
    * - model_agreement: largest code difference, model against transistors, same eight levels
      - at most 1 LSB
      - 0
-     - 1
      - 0
+     - 1
      - 0
      - model and macro
    * - offset_centred: in-place offset at trim code 16, nominal sample (project row)
      - at most 0.5 LSB
-     - 0.252
-     - 0.543 (missed)
-     - 0.140
-     - 0.208
+     - 0.034
+     - 0.409
+     - 0.031
+     - 0.035
      - macro
    * - energy per conversion from VDD, input source excluded
      - at most 50 pJ
-     - 23.26 pJ
+     - 25.54 pJ
      -
      -
      -
      - macro, logic as sg13g2 cells
    * - sleep_current, PD high
      - at most 300 nA at ff_hot
-     - 2.225 nA (reported)
+     - 2.117 nA (reported)
      -
-     - 67.73 nA
+     - 67.01 nA
      -
      - macro
    * - wake_up: code error of a conversion started 2 us after PD falls
@@ -256,50 +256,50 @@ In the source column, "macro" means transistors of the whole macro with cdac and
      - at most 0.25 LSB
      -
      -
-     - 0.0332, 0.0336
+     - 0.0350, 0.0360
      -
      - macro
    * - device_stress: least margin to a rating at 1.3 V
      - at least 0 V
-     - 0.108 V
-     - 0.086 V
-     - 0.096 V
-     - 0.086 V
+     - 0.068 V
+     - 0.050 V
+     - 0.050 V
+     - 0.050 V
      - macro
    * - well over TOP while the drivers search, least, at 1.3 V (stress, reported)
      -
-     - 0.62 V
-     - 0.58 V
-     - 0.62 V
-     - 0.58 V
+     - 0.63 V
+     - 0.60 V
+     - 0.63 V
+     - 0.59 V
      - macro
    * - offset_trimmed: largest residual over 20 mismatch samples
      - at most 0.5 LSB
      -
-     - 0.259
-     - 0.274
+     - 0.256
+     - 0.251
      -
      - macro
    * - offset before trim over 20 samples: mean, sigma (range), reported
      -
      -
-     - -1.69, 3.57 mV (-6.19 to 5.96)
-     - 1.95, 3.75 mV (-4.93 to 10.20)
+     - -1.82, 4.60 mV (-9.19 to 6.98)
+     - 2.28, 5.79 mV (-7.97 to 12.10)
      -
      - macro
    * - trim code found over 20 samples, reported (nominal sample in parentheses)
      -
      - (16)
-     - 13 to 19 (17)
-     - 12 to 18 (16)
+     - 13 to 20 (17)
+     - 11 to 19 (16)
      - (16)
      - macro
    * - trim_step: largest offset step between adjacent trim codes
      - at most 3 mV
-     - 2.522 mV
+     - 2.523 mV
      - 2.296 mV
-     - 2.757 mV
-     - 2.332 mV
+     - 2.756 mV
+     - 2.331 mV
      - macro
    * - cdac_weight: largest search-group weight error (project row)
      - at most 0.25 LSB
@@ -331,7 +331,7 @@ In the source column, "macro" means transistors of the whole macro with cdac and
      - model
    * - sndr: 1.67 kHz at -0.5 dBFS, 10 000 samples, 20 mismatch samples (stretch)
      - at least 47 dB
-     - 48.97 to 49.39 dB
+     - 49.01 to 49.32 dB
      -
      -
      -
@@ -365,62 +365,104 @@ In the source column, "macro" means transistors of the whole macro with cdac and
      -
      - routed sar_ctrl
 
-The drawn cells have rows of their own, judged on the extracted cell alone in their own configurations: cdac_weight (signoff/cdac.toml, the figures above) and refsw_leakage (signoff/refsw.toml, TOP held at 1.5 VDD for nine cycles against refsw alone), 0.0028 and 0.0027 LSB at ff_hot and 1.1 V and 1.3 V, against at most 0.25 LSB. Both cells are DRC clean and match their schematics in LVS.
+Each drawn block has a row of its own, judged on the extracted block alone in its own configuration, where it is also DRC clean and matches its schematic in LVS. The figures come from the same ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 11 11 11 11 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_bcs
+     - Configuration
+   * - refsw_leakage: charge lost from TOP held at 1.5 VDD over nine cycles, at 1.1 V and 1.3 V
+     - at most 0.25 LSB
+     -
+     -
+     - 0.0028, 0.0027
+     -
+     - signoff/refsw.toml
+   * - comparator_offset: input offset that the drawing adds, VDD common mode, equal source impedances, dec sampled by a kit flip-flop
+     - at most 0.1 LSB
+     - 0.050
+     - 0.062
+     - 0.038
+     - 0.062
+     - signoff/comparator.toml
+   * - track_settling: charge that a full-scale input step through 1 kOhm and 10 pF leaves on TOP at the sampling edge, bpswitch with cdac
+     - at most 0.1 LSB
+     - 0.0070
+     - 0.0073
+     - 0.0101
+     - 0.0099
+     - signoff/bpswitch.toml
+   * - pwrsw_wake: VDDL within 1% of VDD and rst_n released after PD falls, the logic's cell netlist as load
+     - at most 150 ns
+     - 59.3 ns
+     - 77.3 ns
+     - 44.3 ns
+     - 48.3 ns
+     - signoff/pwrsw.toml
+
+The comparator_offset row is the drawing's own offset: on the nominal sample the schematic's offset is zero by symmetry (within the 0.016 mV step of the bench's bisection). The same bench reports 1.0 to 1.7 mV of hysteresis, the distance between the thresholds after a low and after a high decision, which comes from the SR latch on dec and was there on the schematic too (0.5 to 1.8 mV). pwrsw's decoupling is 800 um2 of thin gate oxide, 10.1 pF at tt and 9.8 to 10.4 pF over the corners (benches/pwrsw_decoupling.sp, run by hand), and its gate tunnelling draws 0.32 uA at tt and 2.8 uA at ff_hot while VDDL is up, which over the 10 us of a conversion at tt comes to about 3.8 pJ (that current times VDD and time, not a separate run).
 
 Energy and sleep current by block
 ---------------------------------
 
 The top level is leaps_core, with one supply port a block (VDD_REFERENCE for refsw with its pump and the comparator's reference input, VDD_SWITCH for bpswitch, VDD_COMPARATOR, and VDD_POWER for pwrsw, whose header supplies the logic on VDDL), and leaps_adc, which ties them all to the VDD pin. The energy and powerdown benches instantiate the core and feed each port from VDD through a 0 V bench source, so they split the figure at VDD by block within the same transient. Each bench fails rather than print its figures if the shares do not add up to the total within 2%. The reference share includes the charge that M1 passes from VDD to TOP.
 
-The figures below come from the energy and powerdown benches in the clean-clone ``.ci/run`` of revision 6e4691b, on the macro with cdac and refsw extracted (capacitance only) and the other blocks as schematics. Energy is that of one conversion at tt (1.2 V, 27 C) with VIN at 0.4 VDD and TRIM at 16, with the logic as its sg13g2 cell netlist.
+The figures below come from the energy and powerdown benches in the clean-clone ``.ci/run`` of revision b904ceb, on the macro with every analog block extracted (capacitance only). Energy is that of one conversion at tt (1.2 V, 27 C) with VIN at 0.4 VDD and TRIM at 16, with the logic as its sg13g2 cell netlist.
 
-.. list-table:: Energy per conversion by supply port, energy bench, tt, revision 6e4691b
+.. list-table:: Energy per conversion by supply port, energy bench, tt, revision b904ceb
    :header-rows: 1
 
    * - Port and blocks
      - Energy (pJ)
      - Share
    * - VDD_REFERENCE: refsw with its pump, the comparator's reference input
-     - 0.65
-     - 2.8%
+     - 0.67
+     - 2.6%
    * - VDD_SWITCH: bpswitch, with the array's switching
-     - 5.74
-     - 24.7%
+     - 6.42
+     - 25.1%
    * - VDD_COMPARATOR
-     - 1.42
-     - 6.1%
+     - 2.20
+     - 8.6%
    * - VDD_POWER: logic on VDDL, with pwrsw
-     - 15.45
-     - 66.4%
+     - 16.26
+     - 63.6%
    * - total at VDD (energy row)
-     - 23.26
+     - 25.54
      - 100%
 
-Most of bpswitch's energy charges the array. An ideal charge-sharing estimate over the same search, from the capacitances of the extracted cdac in that run (``scripts/array_energy.py`` on the run's cells.spice, trim plates from code 21 to 16), gives 1.84 pJ for the MIM capacitors and TOP alone, 2.39 pJ with the bottom plates' capacitance to ground, and 5.15 pJ with the coupling between the groups' bottom plates, of which b7 to b8 (309 fF) is the largest. For comparison, the array's 1.83 pF on TOP times VDD squared is 2.6 pJ. The rest of VDD_SWITCH, about 0.6 pJ by difference, goes to the gates of the transmission gates, the drivers' predrivers and enables, and the sequencing and trim-select gates, which were not measured apart. The self-timed sequence took out the rhigh and MOS-capacitor timing chains, whose slow edges made their inverters conduct from rail to rail, and with them about 4 pJ of bpswitch's 9.75 pJ at revision f392e3d.
+Most of bpswitch's energy charges the array. An ideal charge-sharing estimate over the same search, from the capacitances of the extracted cdac in that run (``scripts/array_energy.py`` on the run's cells.spice, trim plates from code 21 to 16), gives 1.84 pJ for the MIM capacitors and TOP alone, 2.39 pJ with the bottom plates' capacitance to ground, and 5.15 pJ with the coupling between the groups' bottom plates, of which b7 to b8 (309 fF) is the largest. For comparison, the array's 1.83 pF on TOP times VDD squared is 2.6 pJ. The rest of VDD_SWITCH, about 1.3 pJ by difference, goes to the gates of the transmission gates, the drivers' predrivers and enables, and the sequencing and trim-select gates with their drawn wiring (550 fF extracted), which were not measured apart. Drawing bpswitch, the comparator and pwrsw added 2.3 pJ to the 23.26 pJ of revision 6e4691b: 0.68 pJ on VDD_SWITCH, 0.78 pJ on VDD_COMPARATOR, whose integration and latch nodes carry 13.5 and 18.5 fF of wiring each, and 0.81 pJ on VDD_POWER. The self-timed sequence took out the rhigh and MOS-capacitor timing chains, whose slow edges made their inverters conduct from rail to rail, and with them about 4 pJ of bpswitch's 9.75 pJ at revision f392e3d.
 
 Sleep current is the average over the 2 us before the second wake-up of the powerdown bench (``signoff sim signoff/leaps.toml powerdown --corner ff_hot`` and ``--corner tt``), with the logic as its RTL under d_cosim and its kit-cell output buffers on VDDL. A negative share is current that the block returned to VDD in that window.
 
-.. list-table:: Sleep current by supply port, powerdown bench, revision 6e4691b
+.. list-table:: Sleep current by supply port, powerdown bench, revision b904ceb
    :header-rows: 1
 
    * - Port and blocks
      - ff_hot (nA)
      - tt (nA)
    * - VDD_REFERENCE: refsw with its pump, the comparator's reference input
-     - 0.197
-     - -0.018
+     - 0.202
+     - -0.015
    * - VDD_SWITCH: bpswitch
-     - 62.122
-     - 2.092
+     - 61.397
+     - 1.993
    * - VDD_COMPARATOR
-     - 3.880
-     - 0.115
+     - 3.839
+     - 0.103
    * - VDD_POWER: logic on VDDL, with pwrsw
-     - 1.534
+     - 1.570
      - 0.036
    * - total at VDD (sleep_current row)
-     - 67.733
-     - 2.225
+     - 67.008
+     - 2.117
 
 bpswitch, whose gates and drivers are LV devices that stay on VDD in sleep, draws 92% of the sleep current at ff_hot.
 
@@ -473,7 +515,7 @@ Ratings
      - junction forward bias
      - 0.3 V
 
-The stress bench rates every MOS device of the flattened macro over conversions at VIN = 0 and VDD, a full-scale VIN step 20 ns after the sampling edge and PD raised in cycle 3. The least margin to these ratings was 0.105 V at ss_cold and 0.122 V at tt and ff_hot.
+The stress bench rates every MOS device of the flattened macro over three runs from power-up: a conversion at VIN = 0 and one at VDD, each with a full-scale VIN step 20 ns after the sampling edge and on through the next conversion's sampling edge, and a conversion with PD raised in cycle 3. The least margin to these ratings was 0.050 V at ss_cold, ff_hot and ss_bcs and 0.068 V at tt (clean-clone ``.ci/run`` of revision b904ceb), and doc/design_review.rst names the device that sets it at each corner.
 
 The kit's model cards give VDB_MAX and VSB_MAX of 1.6 V for sg13_hv devices. refsw's boosted n-well must exceed that by construction, because it sits near 2 VDD while TOP, the source and drain of M1, is as low as 0.5 VDD. These two quantities are held to 3.0 V instead, far below the 12 V well junction breakdown that the process specification gives (SG13G2 process specification, Section 2). No other device is given this exception.
 
@@ -492,23 +534,23 @@ Area
    * - refsw
      - 6,411 um2
      - drawn
+   * - pwrsw
+     - 6,559 um2
+     - drawn
+   * - bpswitch
+     - 2,984 um2
+     - drawn
+   * - comparator
+     - 1,047 um2
+     - drawn
    * - sar_ctrl
      - about 3,200 um2
      - estimated: 2,212 um2 of cell area in Yosys's report against the kit's typical Liberty, placed at 70% density
-   * - pwrsw
-     - about 1,800 um2
-     - estimated
-   * - bpswitch
-     - about 700 um2
-     - estimated
-   * - comparator
-     - about 150 um2
-     - estimated
    * - macro
-     - about 0.02 mm2
-     - estimated: the blocks and 20% for routing between them
+     - about 0.03 mm2
+     - estimated: the blocks and 20% for the wiring between them
 
-The estimates of the schematic blocks are four times the gate area of each MOS device, and 1.5 times the drawn area of the VDDL decoupling device and of each resistor and MIM capacitor.
+A drawn area is the cell's bounding box as signoff reports it (CELL.area_um2, clean-clone ``.ci/run`` of revision b904ceb). pwrsw is a strip of 168 by 39 um, because its straight 120 um rhigh and its 83 um decoupling device lie in one line. bpswitch sits under the array's lower edge, one column of 3.44 um a group at the array's pin pitch, and is 9.5 um wider than the array at its left end, where the shared gates are.
 
 Integration
 -----------
@@ -519,12 +561,12 @@ Integration
 - TRIM[4:0] is static. Tie it, or drive it from a register that does not change during a conversion.
 - Keep PD high while VDD ramps up, and for at least 1 us each time. Wait 2 us after PD falls, or for READY, before START.
 - DOUT is valid from DONE to the next DONE, and reads 0 after every power-down.
-- cdac and refsw are drawn and extracted. sar_ctrl has been taken through the stock OpenROAD flow on its own, and the other blocks are schematic. The area of the whole macro is an estimate.
+- All five analog blocks are drawn and extracted, each in a GDS of its own. sar_ctrl has been taken through the stock OpenROAD flow on its own. The macro is not yet assembled, so the wiring between the blocks and the macro's area are estimates.
 
 Verification
 ------------
 
-Every row is judged by ``signoff run signoff/leaps.toml`` on the whole macro with cdac and refsw extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads. The logic runs as its RTL under ngspice's d_cosim with kit-cell output buffers, except in the energy bench, which runs its sg13g2 cell netlist. cdac and refsw have configurations of their own (signoff/cdac.toml, signoff/refsw.toml) with DRC, LVS and a row each on the extracted cell.
+Every row is judged by ``signoff run signoff/leaps.toml`` on the whole macro with all five analog blocks extracted from their layouts (capacitance only) and estimated wires between the blocks (ip/leaps_adc.spice). The logic runs as its RTL under ngspice's d_cosim with kit-cell output buffers, except in the energy bench, which runs its sg13g2 cell netlist. Each drawn block has a configuration of its own (signoff/cdac.toml, refsw.toml, comparator.toml, bpswitch.toml and pwrsw.toml) with DRC, LVS and a row on the extracted block. Each block is drawn by its own klayout.db script under layout/, and scripts/check_rules.py measures LU.b and the wide-metal spacing rules on every drawn cell.
 
 The real-number model (model/leaps_frontend.sv) holds each group's capacitance and the parasitic on TOP, the comparator's in-place offset and its noise sigma, and the trim groups, and computes TOP's charge balance at each trial. It drives the same rtl/sar_ctrl.sv that is synthesised, under Icarus. Its parameters come from block runs that each bench makes at its own corner and sample: the cdac deck for the capacitances, in-place decisions for the offset, and a .noise estimate of the comparator's input pair for the noise. ngspice's devices are silent in a transient, so every noise figure of the model rests on that estimate.
 

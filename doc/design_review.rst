@@ -191,6 +191,36 @@ A third review read the landed netlists, benches and model and ran them at ss_bc
      - The parts were measured at TOP by benches/offset_parts.sp (bench offset_parts, every corner). The trim plates t2 and t0 now sample high (code 21) and fall to the trim code at the boost, a fixed 2.5-unit centring charge, so code 16 is the centre. The drift over corners that is left comes mostly from the well's coupling and from the MIM corner against the MOS charges, not from the pedestal, so no pedestal replica was built.
      - offset_centred (project row): the in-place offset at code 16 on the nominal sample within 0.5 LSB at every corner. Met at tt, ff_hot and ss_bcs (0.25, 0.14, 0.21 LSB) and missed at ss_cold (0.54 LSB) in the clean-clone run of 6e4691b, so it stands in signoff/pending after one recorded attempt.
 
+The drawn core
+--------------
+
+The comparator, bpswitch and pwrsw were drawn after the sampling sequence, each by its own script under layout/, and every bench of leaps now simulates all five analog blocks extracted (capacitance only), with only the wires between the blocks estimated. The table compares the clean-clone ``.ci/run`` of revision c35fe2d, with cdac and refsw drawn and the other three as schematics with estimated wire loads, against that of revision b904ceb. It lists each row that moved by more than a tenth of its margin at some corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - Row
+     - c35fe2d (tt, ss_cold, ff_hot, ss_bcs)
+     - b904ceb
+     - Why
+   * - device_stress (at least 0 V)
+     - 0.108, 0.086, 0.096, 0.086 V
+     - 0.068, 0.050, 0.050, 0.050 V
+     - bpswitch's wiring couples its column tracks. The first drawing failed at ss_cold (-0.18 V): stack nodes and the predrivers' outputs, held by off or weak devices, were kicked under ground by the code bits and the enables beside them. The stack order, the predrivers' tracks and a spread of the tracks in each column mended it (doc/failures/extracted-stack-kick.rst). The least margin is now set at ss_cold and ss_bcs by the b2 driver's pull-up stack, whose stack node still takes its neighbours' edges (1.55 V drain to source against 1.6 V), at ff_hot by M1's junction to its well as the well is let down at sleep entry (0.25 V forward), where the stress bench now raises PD in the first conversion after power-up rather than the third, and at tt by the junction of pwrsw's clamp on DOUT[3] as PD falls (0.23 V forward).
+   * - offset_centred (at most 0.5 LSB)
+     - 0.252, 0.543, 0.140, 0.208
+     - 0.034, 0.409, 0.031, 0.035
+     - The in-place offset at code 16 moved toward zero at every corner, by +1.0, +0.6 and +0.7 mV at tt, ss_cold and ss_bcs and by -0.9 mV at ff_hot, so the row is now met everywhere and left signoff/pending. Its flip is found to 0.1 LSB. The parts at TOP moved by at most 0.6 mV each and by at most 0.3 mV in sum (offset_parts by hand on b904ceb against 6e4691b), so most of the shift is in the comparator's threshold in place, whose integration and latch nodes now carry some 15 fF more. The drawing's own offset is +0.2 to +0.27 mV (comparator_offset). The rest was not taken apart.
+   * - model_agreement (at most 1 LSB)
+     - 0, 1, 0, 0
+     - 0, 0, 1, 0
+     - At ff_hot level 6 reads 213 on transistors and 214 on the model. The held-out flip at code 200 lies 2.8 mV from the model's transition, against at most 0.94 mV before, so the offset's dependence on the trial code is less linear between the fitted codes 192 and 224 with the drawn drivers. The row holds at its limit there.
+
+energy rose by 2.3 pJ (to 25.54 pJ, within a tenth of its 26.7 pJ margin), on the extracted wiring of bpswitch, the comparator and the logic's supply (datasheet, energy by block). The spread of the offset before trim over 20 samples rose from 3.57 and 3.75 mV (ss_cold, ff_hot) to 4.60 and 5.79 mV while offset_trimmed stayed at 0.26 LSB, and that rise was not taken apart. Every other row moved by less than a tenth of its margin.
+
+Each drawn block has a configuration of its own with one row on the block alone: comparator_offset, the offset that the drawing adds, with a planted slip that routes int_p the long way round (comparator_int_detour, caught at every corner, 0.30 to 0.41 LSB), track_settling on bpswitch loaded by the extracted array, and pwrsw_wake. Three more failures met while drawing have notes: the track bench first read the plates in the middle of the TG edge (track-read-mid-edge.rst), the offset bench first started with the SR latch balanced (offset-bench-metastable-latch.rst), and the wake bench stalled at the reset release with 1 ns steps (wake-bench-stall.rst).
+
 Comparator noise
 ----------------
 
@@ -225,7 +255,7 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-With the fourth corner, the model's fit at four trial codes and the new leak bench, the clean-clone ``.ci/run`` of revision 4ce27d7 took 29 minutes of wall time and 167 CPU-minutes on 8 cores (its spec phase 20.5 minutes, its faults 8). The run of 6e4691b, with other simulations beside it for its first minutes, took 32 minutes and 187 CPU-minutes. On 2 cores the same CPU time takes at least 84 minutes. The table below is still that of revision f392e3d.
+With all five analog blocks extracted, the clean-clone ``.ci/run`` of revision b904ceb took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), its leaps spec phase 22.5 minutes and its faults 4.4. The blocks' own configurations run at low priority beside leaps, so they add CPU time but no wall time. Extraction made a whole conversion under d_cosim about a fifth slower (82.6 against 100.5 CPU-s for the same deck, run side by side), and a front-end decision no slower. The stress bench runs its three decks side by side, which costs about a tenth more CPU and halves its wall time, and with it the faults phase, where cb_tenth_stress reruns it at four corners two at a time. On 2 cores the same CPU time takes at least 95 minutes. The table below is still that of revision f392e3d.
 
 One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision f392e3d (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 

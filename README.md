@@ -6,28 +6,46 @@ LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-
 
 The datasheet (doc/datasheet.rst) is the reference for integration: pins, the conversion and power-down sequences and their timing, every row at every corner with its source, ratings, area and the main curves (doc/plots, drawn by `make plots` from named runs).
 
-Every row of the specification is met at all four locked corners. The project row offset_centred is missed at ss_cold and stands in signoff/pending (below). The figures come from ngspice 45 with the kit's models on the whole macro, with cdac and refsw extracted from their drawn layouts (capacitance only) and the other blocks from their schematics with estimated wire loads, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its sg13g2 cell netlist in the energy bench and as its RTL under d_cosim, with kit-cell output buffers on VDDL, in the other whole-macro benches, since the cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst).
+Every row of the specification and every project row is met at all four locked corners. The figures come from ngspice 45 with the kit's models on the whole macro, with all five analog blocks (cdac, refsw, comparator, bpswitch, pwrsw) extracted from their drawn layouts (capacitance only) and the wires between the blocks estimated, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its sg13g2 cell netlist in the energy bench and as its RTL under d_cosim, with kit-cell output buffers on VDDL, in the other whole-macro benches, since the cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst). Each drawn block also has a configuration of its own, with DRC, LVS and one row on the extracted block alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_bcs |
 |---|---|---|---|---|---|
 | conversion, eight levels after trim | at most 1 LSB | 0.0571 | 0.0571 | 0.1886 | 0.0571 |
-| model_agreement | at most 1 LSB | 0 | 1 | 0 | 0 |
-| energy per conversion | at most 50 pJ | 23.26 pJ | | | |
-| sleep_current | at most 300 nA at ff_hot | 2.225 nA (reported) | | 67.73 nA | |
+| model_agreement | at most 1 LSB | 0 | 0 | 1 | 0 |
+| energy per conversion | at most 50 pJ | 25.54 pJ | | | |
+| sleep_current | at most 300 nA at ff_hot | 2.117 nA (reported) | | 67.01 nA | |
 | wake_up | at most 1 LSB | 0 | 0 | 0 | 0 |
-| top_plate_leakage, 1.1 and 1.3 V | at most 0.25 LSB | | | 0.0332, 0.0336 | |
-| device_stress at 1.3 V | at least 0 V | 0.108 V | 0.086 V | 0.096 V | 0.086 V |
-| offset_trimmed, 20 samples | at most 0.5 LSB | | 0.259 | 0.274 | |
-| trim_step | at most 3 mV | 2.522 mV | 2.296 mV | 2.757 mV | 2.332 mV |
-| sndr on the model, 20 samples (stretch) | at least 47 dB | 48.97 dB | | | |
+| top_plate_leakage, 1.1 and 1.3 V | at most 0.25 LSB | | | 0.0350, 0.0360 | |
+| device_stress at 1.3 V | at least 0 V | 0.068 V | 0.050 V | 0.050 V | 0.050 V |
+| offset_trimmed, 20 samples | at most 0.5 LSB | | 0.256 | 0.251 | |
+| trim_step | at most 3 mV | 2.523 mV | 2.296 mV | 2.756 mV | 2.331 mV |
+| sndr on the model, 20 samples (stretch) | at least 47 dB | 49.01 dB | | | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | |
 | logic setup and hold slack, routed | at least 0 ns | 18.71 ns, 0.115 ns | | | |
 | logic_route | 0 | 0 | | | |
-| offset_centred (project row) | at most 0.5 LSB | 0.252 | 0.543 (missed) | 0.140 | 0.208 |
+| offset_centred (project row) | at most 0.5 LSB | 0.034 | 0.409 | 0.031 | 0.035 |
 | cdac_weight (project row) | at most 0.25 LSB | 0.0632 | 0.0701 | 0.0830 | 0.0784 |
 | model_dnl, model_inl (project rows) | at most 0.5 LSB | 0.094, 0.103 | 0.125, 0.120 | 0.141, 0.126 | 0.125, 0.135 |
+| refsw_leakage, refsw alone, 1.1 and 1.3 V (project row) | at most 0.25 LSB | | | 0.0028, 0.0027 | |
+| comparator_offset, comparator alone (project row) | at most 0.1 LSB | 0.050 | 0.062 | 0.038 | 0.062 |
+| track_settling, bpswitch with cdac (project row) | at most 0.1 LSB | 0.0070 | 0.0073 | 0.0101 | 0.0099 |
+| pwrsw_wake, pwrsw with the logic as load (project row) | at most 150 ns | 59.3 ns | 77.3 ns | 44.3 ns | 48.3 ns |
 
-The figures come from one `.ci/run` on a clean clone of revision 6e4691b with an empty HOME, which ended SIGNOFF PASS for cdac and refsw and SIGNOFF FAIL for leaps, on offset_centred alone, which now stands in signoff/pending. The `.ci/run` of revision 4ce27d7, which differs from it only in documents and signoff/pending, gave the same values.csv, ended SIGNOFF PASS for cdac and refsw and SIGNOFF OPEN for leaps (offset_centred and the cb_tenth listed miss), and took 29 minutes of wall time and 167 CPU-minutes on 8 cores (/usr/bin/time). No run of either needed a stall retry. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were run once outside CI by `make crossings` on revision 4ce27d7, with only document edits uncommitted (crossings/results.md says 4ce27d7-dirty). Every row that they ran was met, each block's short bench and convert and stress on the whole macro among them; the least stress margin there is 0.055 V at ss_hot_low and the worst offset_centred 0.43 LSB at ss_hot_low. The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
+The figures come from one `.ci/run` on a clean clone of revision b904ceb with an empty HOME, which ended SIGNOFF PASS for bpswitch, cdac, comparator, pwrsw and refsw and SIGNOFF OPEN for leaps (the cb_tenth listed miss alone). It took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), and no run needed a stall retry. The drawn comparator, bpswitch and pwrsw moved device_stress, offset_centred and model_agreement by more than a tenth of their margins, and doc/design_review.rst says why. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were last run by `make crossings` on revision 4ce27d7, with cdac and refsw drawn and the other blocks still schematics, and were not run again on the drawn core (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| cdac | 4,795 um2 | drawn |
+| refsw | 6,411 um2 | drawn |
+| pwrsw | 6,559 um2 | drawn |
+| bpswitch | 2,984 um2 | drawn |
+| comparator | 1,047 um2 | drawn |
+| sar_ctrl | about 3,200 um2 | estimated: 2,212 um2 of cell area in Yosys's report, placed at 70% density |
+| macro | about 0.03 mm2 | estimated: the blocks and 20% for the wiring between them |
+
+The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.area_um2) in the run named above. The logic and the wiring between the blocks stay estimates until the macro is assembled.
 
 ## Planted faults
 
@@ -55,7 +73,7 @@ benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/s
 | flow/ | the OpenROAD flow configuration, SDC and hooks of sar_ctrl |
 | benches/ | the benches of the rows: plain decks and the command benches of signoff |
 | leaps/ | the measurement code the benches share (the stress, hold and switching figures among them), the model's runner and fit, and the noise estimate |
-| signoff/ | leaps.limits.toml (locked copy), leaps.toml, cdac.toml, refsw.toml and comparator.toml (the drawn cells alone), pending |
+| signoff/ | leaps.limits.toml (locked copy), leaps.toml, and cdac.toml, refsw.toml, comparator.toml, bpswitch.toml and pwrsw.toml (each drawn block alone), pending |
 | doc/ | the datasheet, the design review record, one note a design failure, the layout pictures (rendered by `python3 -m layout --png doc`) and the datasheet's curves in doc/plots (`make plots`) |
 | layout/ | one drawing script a block and kit.py, the kit's layers, via stacks and device calls that they share (`make layout`) |
 | scripts/ | the rule script, the cell mapping, the crossing runs, the model records, the plots, the comparator noise estimate and the array's switching-energy estimate |
@@ -73,8 +91,8 @@ make convert    # main job: trim search and the eight levels at tt, on the whole
 make test       # builds the logic and the array netlist, runs the tests
 ```
 
-`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner (about 16 minutes on 8 cores). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner and the planted faults (about 27 minutes on 8 cores). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ (the blocks' own at low priority beside leaps, with their logs printed after it) and prints signoff/pending.
 
 ## Open items
 
-signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches, and the project row offset_centred, missed at ss_cold by 0.04 LSB after one recorded attempt (the fixed 2.5-unit centring charge).
+signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches. The macro is not yet assembled: its blocks are drawn one a file, and the wires between them are estimated in ip/leaps_adc.spice.
