@@ -109,13 +109,7 @@ def device(pen, kit, nodes, model, sizes, origin, rail, high):
     active = shapes[ACTIV].bbox().to_dtype(pen.layout.dbu)
     top = active.top
 
-    gate_x = stripes[0].center().x - GATE_OFFSET
-    gate_y = top + 0.23
-    pen.box(GATPOLY, gate_x - 0.15, top + 0.08, polys[-1].right, top + 0.38)
-    pen.square(CONT, gate_x, gate_y, CONTACT)
-    pen.box(METAL1, gate_x - 0.15, gate_y - 0.2, gate_x + 0.15, gate_y + 0.2)
-    pen.square(VIA1, gate_x, gate_y, VIA)
-    terminals = [(gate, gate_x, gate_y)]
+    terminals = [(gate, *gate_contact(pen, stripes, polys, top))]
 
     # left stripe down to the rail or to a via under the device, right stripe up past the gate
     left, right = stripes[0].center().x, stripes[-1].center().x

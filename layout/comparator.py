@@ -179,18 +179,7 @@ def route(pen, terminals, track_y, stack_y, reach):
         spans[net].append(x)
     for net, places in reach.items():
         spans[net].extend(places)
-    for net, x, y, side in terminals:
-        level_y = track_y[net]
-        if side == "below":
-            pen.box(METAL2, x - LINE / 2, y - 0.145, x + LINE / 2, level_y + 0.145)
-            pen.square(VIA2, x, level_y, VIA)
-            continue
-        pen.box(METAL2, x - LINE / 2, stack_y - 0.145, x + LINE / 2, y + 0.145)
-        pen.square(VIA2, x, stack_y, VIA)
-        pen.box(METAL3, x - LINE / 2, stack_y - 0.36, x + LINE / 2, stack_y + 0.36)
-        pen.square(VIA3, x, stack_y, VIA)
-        pen.box(METAL4, x - LINE / 2, level_y - 0.145, x + LINE / 2, stack_y + 0.145)
-        pen.square(VIA3, x, level_y, VIA)
+    drops(pen, terminals, track_y, stack_y)
     for net, places in spans.items():
         pen.box(METAL3, min(places) - 0.15, track_y[net] - LINE / 2, max(places) + 0.15, track_y[net] + LINE / 2)
 

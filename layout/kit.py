@@ -236,13 +236,7 @@ def mos_part(layout, kit, name, nodes, model, sizes, rail):
     polys = boxes(shapes[GATPOLY], layout)
     top = shapes[ACTIV].bbox().to_dtype(layout.dbu).top
 
-    # gate: poly bar over the finger ends, contact beside the first stripe
-    gate_x = stripes[0].center().x - GATE_OFFSET
-    gate_y = top + 0.23
-    pen.box(GATPOLY, gate_x - 0.15, top + 0.08, polys[-1].right, top + 0.38)
-    pen.square(CONT, gate_x, gate_y, CONTACT)
-    pen.box(METAL1, gate_x - 0.15, gate_y - 0.2, gate_x + 0.15, gate_y + 0.2)
-    pen.square(VIA1, gate_x, gate_y, VIA)
+    gate_x, gate_y = gate_contact(pen, stripes, polys, top)
     part.terminals.append((gate, gate_x, gate_y))
 
     # sources and drains, outer stripes first
@@ -342,17 +336,9 @@ def place_row(pen, parts, left, base, mirror):
     return terminals, rail
 
 
-def route(pen, terminals, bottom, stack_y, pins):
-    """A Metal3 track for each net between the rows. Terminals below reach it on
-    Metal2, those above on Metal4; the nets in `pins` run on to the left edge."""
-    spans = defaultdict(list)
-    for net, x, *_ in terminals:
-        spans[net].append(x)
-    lonely = [net for net, places in spans.items() if len(places) < 2 and net not in pins]
-    if lonely:
-        raise ValueError(f"nets with one terminal: {', '.join(sorted(lonely))}")
-    order = sorted(spans, key=lambda net: min(spans[net]))
-    track_y = {net: bottom + 0.3 + index * TRACK_PITCH for index, net in enumerate(order)}
+def drops(pen, terminals, track_y, stack_y):
+    """Each terminal to its net's Metal3 track: from below on Metal2, from above
+    on Metal2 to a stack at stack_y and on Metal4 from there, from elsewhere on Metal4."""
     for net, x, y, side in terminals:
         level_y = track_y[net]
         if side == "below":
@@ -367,6 +353,31 @@ def route(pen, terminals, bottom, stack_y, pins):
             y = stack_y
         pen.box(METAL4, x - LINE / 2, level_y - 0.145, x + LINE / 2, y + 0.145)
         pen.square(VIA3, x, level_y, VIA)
+
+
+def gate_contact(pen, stripes, polys, top):
+    """A poly bar over the finger ends with its contact beside the first stripe; returns the contact's centre."""
+    gate_x = stripes[0].center().x - GATE_OFFSET
+    gate_y = top + 0.23
+    pen.box(GATPOLY, gate_x - 0.15, top + 0.08, polys[-1].right, top + 0.38)
+    pen.square(CONT, gate_x, gate_y, CONTACT)
+    pen.box(METAL1, gate_x - 0.15, gate_y - 0.2, gate_x + 0.15, gate_y + 0.2)
+    pen.square(VIA1, gate_x, gate_y, VIA)
+    return gate_x, gate_y
+
+
+def route(pen, terminals, bottom, stack_y, pins):
+    """A Metal3 track for each net between the rows. Terminals below reach it on
+    Metal2, those above on Metal4; the nets in `pins` run on to the left edge."""
+    spans = defaultdict(list)
+    for net, x, *_ in terminals:
+        spans[net].append(x)
+    lonely = [net for net, places in spans.items() if len(places) < 2 and net not in pins]
+    if lonely:
+        raise ValueError(f"nets with one terminal: {', '.join(sorted(lonely))}")
+    order = sorted(spans, key=lambda net: min(spans[net]))
+    track_y = {net: bottom + 0.3 + index * TRACK_PITCH for index, net in enumerate(order)}
+    drops(pen, terminals, track_y, stack_y)
     for net in order:
         left = 0.0 if net in pins else min(spans[net]) - 0.15
         pen.box(METAL3, left, track_y[net] - LINE / 2, max(spans[net]) + 0.15, track_y[net] + LINE / 2)
