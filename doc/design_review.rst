@@ -255,7 +255,7 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-With all five analog blocks extracted, the clean-clone ``.ci/run`` of revision b904ceb took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), its leaps spec phase 22.5 minutes and its faults 4.4. The blocks' own configurations run at low priority beside leaps, so they add CPU time but no wall time. Extraction made a whole conversion under d_cosim about a fifth slower (82.6 against 100.5 CPU-s for the same deck, run side by side), and a front-end decision no slower. The stress bench runs its three decks side by side, which costs about a tenth more CPU and halves its wall time, and with it the faults phase, where cb_tenth_stress reruns it at four corners two at a time. On 2 cores the same CPU time takes at least 95 minutes. The table below is still that of revision f392e3d.
+With all five analog blocks extracted, the clean-clone ``.ci/run`` of revision b904ceb took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), its leaps spec phase 22.5 minutes and its faults 4.4, with other simulations beside its first minutes. The run of a235d01, alone on the machine, took 25 minutes and 177 CPU-minutes and gave the same figures. The blocks' own configurations run at low priority beside leaps, so they add CPU time but no wall time. Extraction made a whole conversion under d_cosim about a fifth slower (82.6 against 100.5 CPU-s for the same deck, run side by side), and a front-end decision no slower. The stress bench runs its three decks side by side, which costs about a tenth more CPU and halves its wall time, and with it the faults phase, where cb_tenth_stress reruns it at four corners two at a time. On 2 cores the same CPU time takes at least 89 to 95 minutes. The table below is still that of revision f392e3d.
 
 One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision f392e3d (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 
