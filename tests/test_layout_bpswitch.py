@@ -10,19 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import __main__ as drawing, bpswitch as block, kit  # noqa: E402
+from layout_checks import draw, region  # noqa: E402
 
 DRIVEN = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1"]
-
-
-def draw(folder):
-    drawing.main(["bpswitch", "--output", str(folder)])
-    layout = db.Layout()
-    layout.read(str(folder / "bpswitch.gds"))
-    return layout
-
-
-def region(layout, layer, purpose=0):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, purpose))).merged()
 
 
 def gates(layout):
@@ -52,7 +42,7 @@ def labels(layout):
 
 @pytest.fixture(scope="module")
 def bpswitch(tmp_path_factory):
-    return draw(tmp_path_factory.mktemp("bpswitch"))
+    return draw("bpswitch", tmp_path_factory.mktemp("bpswitch"))
 
 
 @pytest.fixture(scope="module")
@@ -114,7 +104,7 @@ def test_size_change_redraws(tmp_path, monkeypatch, devices):
     monkeypatch.setattr(block, "SCHEMATIC", changed)
     expected = schematic(block.flatten(changed, "bpswitch")[1])
     assert expected != schematic(devices)
-    assert gates(draw(tmp_path)) == expected
+    assert gates(draw("bpswitch", tmp_path)) == expected
 
 
 def test_missing_schematic_fails(tmp_path, monkeypatch):

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import __main__ as drawing, comparator as block, kit  # noqa: E402
+from layout_checks import region  # noqa: E402
 
 SWAP = {"inp": "inn", "int_p": "int_n", "lat_p": "lat_n", "dec": "decb", "na_mid": "nb_mid"}
 SWAP.update({value: key for key, value in SWAP.items()})
@@ -26,10 +27,6 @@ def comparator(tmp_path_factory):
 @pytest.fixture(scope="module")
 def devices():
     return kit.read_devices(block.SCHEMATIC, "comparator")[1]
-
-
-def region(layout, layer):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, 0))).merged()
 
 
 def channels(layout):

@@ -10,20 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import __main__ as drawing, kit, pwrsw as block  # noqa: E402
+from layout_checks import draw, region, schematic_widths  # noqa: E402
 
-MOS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
 POLY_RESISTOR = 128
-
-
-def draw(folder):
-    drawing.main(["pwrsw", "--output", str(folder)])
-    layout = db.Layout()
-    layout.read(str(folder / "pwrsw.gds"))
-    return layout
-
-
-def region(layout, layer, purpose=0):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, purpose))).merged()
 
 
 def gates(layout):
@@ -46,17 +35,9 @@ def gates(layout):
     return widths, areas, sorted(round(width, 3) for width in in_well.values())
 
 
-def schematic_widths(devices, keep=lambda nodes: True):
-    widths = defaultdict(float)
-    for _, nodes, model, sizes in devices:
-        if model in MOS and keep(nodes):
-            widths[model, round(sizes["l"], 3)] += sizes["w"]
-    return widths
-
-
 @pytest.fixture(scope="module")
 def pwrsw(tmp_path_factory):
-    return draw(tmp_path_factory.mktemp("pwrsw"))
+    return draw("pwrsw", tmp_path_factory.mktemp("pwrsw"))
 
 
 @pytest.fixture(scope="module")
@@ -112,7 +93,7 @@ def test_size_change_redraws(tmp_path, monkeypatch, devices):
     text = block.SCHEMATIC.read_text()
     changed.write_text(re.sub(r"(xhead .* w=)60u", r"\g<1>72u", text))
     monkeypatch.setattr(block, "SCHEMATIC", changed)
-    drawn, _, _ = gates(draw(tmp_path))
+    drawn, _, _ = gates(draw("pwrsw", tmp_path))
     expected = schematic_widths(kit.read_devices(changed, "pwrsw")[1])
     assert expected != schematic_widths(devices)
     assert drawn[("sg13_hv_pmos", 0.5)] == pytest.approx(expected["sg13_hv_pmos", 0.5], abs=0.01)

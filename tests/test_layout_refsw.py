@@ -10,19 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import __main__ as drawing, kit, refsw as block  # noqa: E402
+from layout_checks import draw, region, schematic_widths  # noqa: E402
 
-MOS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_nmos")
-
-
-def draw(folder):
-    drawing.main(["refsw", "--output", str(folder)])
-    layout = db.Layout()
-    layout.read(str(folder / "refsw.gds"))
-    return layout
-
-
-def region(layout, layer, purpose=0):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, purpose))).merged()
 
 
 def gates(layout):
@@ -46,17 +35,9 @@ def gates(layout):
     return widths, [in_well[first]] + [width for index, width in in_well.items() if index != first]
 
 
-def schematic_widths(devices, keep=lambda nodes: True):
-    widths = defaultdict(float)
-    for _, nodes, model, sizes in devices:
-        if model in MOS and keep(nodes):
-            widths[model, round(sizes["l"], 3)] += sizes["w"]
-    return widths
-
-
 @pytest.fixture(scope="module")
 def refsw(tmp_path_factory):
-    return draw(tmp_path_factory.mktemp("refsw"))
+    return draw("refsw", tmp_path_factory.mktemp("refsw"))
 
 
 @pytest.fixture(scope="module")
@@ -105,7 +86,7 @@ def test_size_change_redraws(tmp_path, monkeypatch, devices):
     text = block.SCHEMATIC.read_text()
     changed.write_text(re.sub(r"(xm1 .* w=)44u", r"\g<1>48u", text))
     monkeypatch.setattr(block, "SCHEMATIC", changed)
-    drawn, _ = gates(draw(tmp_path))
+    drawn, _ = gates(draw("refsw", tmp_path))
     expected = schematic_widths(kit.read_devices(changed, "refsw")[1])
     assert expected != schematic_widths(devices)
     assert drawn[("sg13_hv_pmos", 0.5)] == pytest.approx(expected["sg13_hv_pmos", 0.5], abs=0.01)
