@@ -255,9 +255,9 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-With all five analog blocks extracted, the clean-clone ``.ci/run`` of revision b904ceb took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), its leaps spec phase 22.5 minutes and its faults 4.4, with other simulations beside its first minutes. The run of a235d01, alone on the machine, took 25 minutes and 177 CPU-minutes and gave the same figures. The blocks' own configurations run at low priority beside leaps, so they add CPU time but no wall time. Extraction made a whole conversion under d_cosim about a fifth slower (82.6 against 100.5 CPU-s for the same deck, run side by side), and a front-end decision no slower. The stress bench runs its three decks side by side, which costs about a tenth more CPU and halves its wall time, and with it the faults phase, where cb_tenth_stress reruns it at four corners two at a time. On 2 cores the same CPU time takes at least 89 to 95 minutes. The table below is still that of revision f392e3d.
+With all five analog blocks extracted, the clean-clone ``.ci/run`` of revision 7f8c8ec took 24 minutes of wall time and 169 CPU-minutes on 8 cores (/usr/bin/time), alone on the machine: its leaps spec phase took 20.0 minutes and its faults 4.0. An earlier clean-clone run of the same revision, also alone, took 33 minutes and 228 CPU-minutes and wrote the same values.csv for all six configurations, and the runs of b904ceb and a235d01, whose values are the same again, took 27 and 25 minutes and 190 and 177 CPU-minutes. The same work thus costs up to a third more CPU on a slow run of this machine, and the limits of 30 minutes and 200 CPU-minutes hold only on runs at its usual speed. The blocks' own configurations run at low priority beside leaps, so they add CPU time but no wall time. Extraction made a whole conversion under d_cosim about a fifth slower (82.6 against 100.5 CPU-s for the same deck, run side by side), and a front-end decision no slower. The stress bench runs its three decks side by side, which costs about a tenth more CPU and halves its wall time, and with it the faults phase, where cb_tenth_stress reruns it at four corners two at a time. On 2 cores the same CPU time takes at least 85 minutes, and 114 on a slow run.
 
-One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision f392e3d (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
+One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision 7f8c8ec that took 24 minutes (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 
 .. list-table::
    :header-rows: 1
@@ -265,32 +265,38 @@ One thread per ngspice run, on this machine (8 cores). The bench rows are the wa
    * - Bench (runs)
      - Seconds, all runs
      - Longest run
+   * - convert (4 corners, trim search, eight conversions and the model)
+     - 2,439
+     - 636 s
    * - offset (40 mismatch samples, ss_cold and ff_hot)
-     - 2,093
-     - 79 s
+     - 2,311
+     - 88 s
+   * - powerdown (4 corners, trim search and the 10 ns run with the RTL)
+     - 1,507
+     - 462 s
    * - sndr (20 mismatch samples at tt, trim search, cdac deck, noise estimate and 10,000 conversions of the model)
-     - 1,363
-     - 103 s
-   * - powerdown (3 corners, trim search and the 10 ns run with the RTL)
-     - 795
-     - 267 s
-   * - convert (3 corners, trim search, eight conversions and the model)
-     - 747
-     - 252 s
+     - 1,264
+     - 83 s
    * - energy (tt, 1 ns step, kit-cell logic)
-     - 501
-     - 501 s
-   * - stress (3 corners at 1.3 V)
-     - 424
-     - 223 s
+     - 913
+     - 913 s
+   * - stress (4 corners at 1.3 V, three decks side by side in each)
+     - 368
+     - 97 s
    * - flow (OpenROAD on 2 cores, once)
-     - 98
-     - 98 s
+     - 110
+     - 110 s
    * - leak, trim, cdac, linearity, logic
-     - 120
-     - 18 s
-   * - whole ``.ci/run`` (tests, layout, rules, three configurations with their faults), /usr/bin/time
-     - 6,597 (110 CPU-minutes)
-     - 19 min 20 s of wall time
+     - 200
+     - 38 s
+   * - faults of leaps (cb_tenth_stress at 4 corners, cb_tenth, msb_short, msb_short_model, sar_reset), the phase's wall time
+     - 240
+     - 239 s
+   * - the blocks' own configurations (DRC, LVS, extraction, their rows and faults), at low priority beside leaps
+     - 3,391
+     - 447 s (bpswitch's back-end DRC, and its track bench at one corner)
+   * - whole ``.ci/run`` (tests, layout, rules, six configurations with their faults), /usr/bin/time
+     - 10,129 (169 CPU-minutes)
+     - 24 min 9 s of wall time
 
-One decision of the sndr bench needed the logged 1 ns retry (doc/failures/decision-regeneration-stall.rst), and no other run did. The faults, cb_tenth_stress among them, took 308 s of the run's wall time. On a machine with 2 cores the same 110 CPU-minutes take at least 55 minutes of wall time, inside the 120 minutes that CI allows. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.
+No run needed a stall retry. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.

@@ -31,7 +31,7 @@ Every row of the specification and every project row is met at all four locked c
 | track_settling, bpswitch with cdac (project row) | at most 0.1 LSB | 0.0070 | 0.0073 | 0.0101 | 0.0099 |
 | pwrsw_wake, pwrsw with the logic as load (project row) | at most 150 ns | 59.3 ns | 77.3 ns | 44.3 ns | 48.3 ns |
 
-The figures come from one `.ci/run` on a clean clone of revision b904ceb with an empty HOME, which ended SIGNOFF PASS for bpswitch, cdac, comparator, pwrsw and refsw and SIGNOFF OPEN for leaps (the cb_tenth listed miss alone). It took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), with offset_parts runs beside it for its first minutes, and no run needed a stall retry. The `.ci/run` of revision a235d01, which differs from it in documents and in a refactor of the layout scripts that writes the same GDS, gave the same values.csv for every configuration and ended the same way, in 25 minutes and 177 CPU-minutes with nothing else running. The drawn comparator, bpswitch and pwrsw moved device_stress, offset_centred and model_agreement by more than a tenth of their margins, and doc/design_review.rst says why. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were last run by `make crossings` on revision 4ce27d7, with cdac and refsw drawn and the other blocks still schematics, and were not run again on the drawn core (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
+The figures come from one `.ci/run` on a clean clone of revision b904ceb with an empty HOME, which ended SIGNOFF PASS for bpswitch, cdac, comparator, pwrsw and refsw and SIGNOFF OPEN for leaps (the cb_tenth listed miss alone). It took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), with offset_parts runs beside it for its first minutes, and no run needed a stall retry. The `.ci/run` of revision a235d01, which differs from it in documents and in a refactor of the layout scripts that writes the same GDS, gave the same values.csv for every configuration and ended the same way, in 25 minutes and 177 CPU-minutes with nothing else running. Two runs of revision 7f8c8ec, which differs from a235d01 in its layout tests alone, wrote the same values again and ended the same way, in 24 minutes and 169 CPU-minutes and in 33 minutes and 228 CPU-minutes, both with nothing else running: the same work costs up to a third more on a slow run of this machine (doc/design_review.rst, CPU table). The drawn comparator, bpswitch and pwrsw moved device_stress, offset_centred and model_agreement by more than a tenth of their margins, and doc/design_review.rst says why. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were last run by `make crossings` on revision 4ce27d7, with cdac and refsw drawn and the other blocks still schematics, and were not run again on the drawn core (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
 
 ## Area
 
@@ -91,8 +91,8 @@ make convert    # main job: trim search and the eight levels at tt, on the whole
 make test       # builds the logic and the array netlist, runs the tests
 ```
 
-`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner and the planted faults (about 27 minutes on 8 cores). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ (the blocks' own at low priority beside leaps, with their logs printed after it) and prints signoff/pending.
+`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner and the planted faults (24 minutes on 8 cores in the run of 7f8c8ec). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ (the blocks' own at low priority beside leaps, with their logs printed after it) and prints signoff/pending.
 
 ## Open items
 
-signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches. The macro is not yet assembled: its blocks are drawn one a file, and the wires between them are estimated in ip/leaps_adc.spice.
+signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches. The macro is not yet assembled: its blocks are drawn one a file, and the wires between them are estimated in ip/leaps_adc.spice. On a slow run of this machine the whole `.ci/run` took 33 minutes and 228 CPU-minutes, over the 30 minutes and 200 CPU-minutes that the project keeps to, and its CPU has not yet been cut to leave room for that.
