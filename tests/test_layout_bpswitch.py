@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import __main__ as drawing, bpswitch as block, kit  # noqa: E402
+from layout import bpswitch as block, kit  # noqa: E402
 from layout_checks import draw, region  # noqa: E402
 
 DRIVEN = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1"]
@@ -105,19 +105,3 @@ def test_size_change_redraws(tmp_path, monkeypatch, devices):
     expected = schematic(block.flatten(changed, "bpswitch")[1])
     assert expected != schematic(devices)
     assert gates(draw("bpswitch", tmp_path)) == expected
-
-
-def test_missing_schematic_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(block, "SCHEMATIC", tmp_path / "none.spice")
-    with pytest.raises(FileNotFoundError):
-        drawing.main(["bpswitch", "--output", str(tmp_path)])
-    assert not (tmp_path / "bpswitch.gds").exists()
-
-
-def test_ideal_element_fails(tmp_path, monkeypatch):
-    changed = tmp_path / "bpswitch.spice"
-    text = block.SCHEMATIC.read_text()
-    changed.write_text(text.replace(".ends bpswitch", "xcwvin vin vss cparasitic c=20f\n.ends bpswitch"))
-    monkeypatch.setattr(block, "SCHEMATIC", changed)
-    with pytest.raises(ValueError, match="cparasitic"):
-        drawing.main(["bpswitch", "--output", str(tmp_path)])

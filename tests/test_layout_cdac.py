@@ -11,16 +11,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "ip"))
 
 from layout import __main__ as drawing, cdac, kit  # noqa: E402
+from layout_checks import draw  # noqa: E402
 from gen_cdac import COLUMNS, DUMMIES, HALF_GROUP, ROWS, SEARCH_GROUPS, TRIM_GROUPS  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def cdac_gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("layout")
-    drawing.main(["cdac", "--output", str(folder)])
-    layout = db.Layout()
-    layout.read(str(folder / "cdac.gds"))
-    return layout
+    return draw("cdac", tmp_path_factory.mktemp("layout"))
 
 
 def test_unit_counts_follow_the_generator():

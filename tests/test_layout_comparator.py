@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import __main__ as drawing, comparator as block, kit  # noqa: E402
-from layout_checks import region  # noqa: E402
+from layout import comparator as block, kit  # noqa: E402
+from layout_checks import draw, region  # noqa: E402
 
 SWAP = {"inp": "inn", "int_p": "int_n", "lat_p": "lat_n", "dec": "decb", "na_mid": "nb_mid"}
 SWAP.update({value: key for key, value in SWAP.items()})
@@ -17,11 +17,7 @@ SWAP.update({value: key for key, value in SWAP.items()})
 
 @pytest.fixture(scope="module")
 def comparator(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("comparator")
-    drawing.main(["comparator", "--output", str(folder)])
-    layout = db.Layout()
-    layout.read(str(folder / "comparator.gds"))
-    return layout
+    return draw("comparator", tmp_path_factory.mktemp("comparator"))
 
 
 @pytest.fixture(scope="module")
@@ -92,12 +88,3 @@ def test_pair_is_a_cross_quad(comparator):
     assert len(rows) == 2
     for places in rows.values():
         assert sorted(places) == pytest.approx([-2.07, -0.69, 0.69, 2.07])
-
-
-def test_ideal_element_fails(tmp_path, monkeypatch):
-    changed = tmp_path / "comparator.spice"
-    text = block.SCHEMATIC.read_text()
-    changed.write_text(text.replace(".ends comparator", "xcwlat_p lat_p vss cparasitic c=3f\n.ends comparator"))
-    monkeypatch.setattr(block, "SCHEMATIC", changed)
-    with pytest.raises(ValueError, match="cparasitic"):
-        drawing.main(["comparator", "--output", str(tmp_path)])

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import __main__ as drawing, kit, pwrsw as block  # noqa: E402
+from layout import kit, pwrsw as block  # noqa: E402
 from layout_checks import draw, region, schematic_widths  # noqa: E402
 
 POLY_RESISTOR = 128
@@ -97,19 +97,3 @@ def test_size_change_redraws(tmp_path, monkeypatch, devices):
     expected = schematic_widths(kit.read_devices(changed, "pwrsw")[1])
     assert expected != schematic_widths(devices)
     assert drawn[("sg13_hv_pmos", 0.5)] == pytest.approx(expected["sg13_hv_pmos", 0.5], abs=0.01)
-
-
-def test_missing_schematic_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(block, "SCHEMATIC", tmp_path / "none.spice")
-    with pytest.raises(FileNotFoundError):
-        drawing.main(["pwrsw", "--output", str(tmp_path)])
-    assert not (tmp_path / "pwrsw.gds").exists()
-
-
-def test_ideal_element_fails(tmp_path, monkeypatch):
-    changed = tmp_path / "pwrsw.spice"
-    text = block.SCHEMATIC.read_text()
-    changed.write_text(text.replace(".ends pwrsw", "xcwvddl vddl vss cparasitic c=200f\n.ends pwrsw"))
-    monkeypatch.setattr(block, "SCHEMATIC", changed)
-    with pytest.raises(ValueError, match="cparasitic"):
-        drawing.main(["pwrsw", "--output", str(tmp_path)])

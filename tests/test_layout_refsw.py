@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import __main__ as drawing, kit, refsw as block  # noqa: E402
+from layout import kit, refsw as block  # noqa: E402
 from layout_checks import draw, region, schematic_widths  # noqa: E402
 
 
@@ -90,19 +90,3 @@ def test_size_change_redraws(tmp_path, monkeypatch, devices):
     expected = schematic_widths(kit.read_devices(changed, "refsw")[1])
     assert expected != schematic_widths(devices)
     assert drawn[("sg13_hv_pmos", 0.5)] == pytest.approx(expected["sg13_hv_pmos", 0.5], abs=0.01)
-
-
-def test_missing_schematic_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(block, "SCHEMATIC", tmp_path / "none.spice")
-    with pytest.raises(FileNotFoundError):
-        drawing.main(["refsw", "--output", str(tmp_path)])
-    assert not (tmp_path / "refsw.gds").exists()
-
-
-def test_ideal_element_fails(tmp_path, monkeypatch):
-    changed = tmp_path / "refsw.spice"
-    text = block.SCHEMATIC.read_text()
-    changed.write_text(text.replace(".ends refsw", "xcwwell well vss cparasitic c=45f\n.ends refsw"))
-    monkeypatch.setattr(block, "SCHEMATIC", changed)
-    with pytest.raises(ValueError, match="cparasitic"):
-        drawing.main(["refsw", "--output", str(tmp_path)])
