@@ -13,7 +13,6 @@ from layout import kit, refsw as block  # noqa: E402
 from layout_checks import draw, region, schematic_widths  # noqa: E402
 
 
-
 def gates(layout):
     """Gate width in um for each (model, length), and for each n-well the gates
     inside it, the n-well of the widest finger (M1) first."""
