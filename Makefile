@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/leaps.toml
 
-.PHONY: all rtl cdac-check layout test convert signoff crossings model-records noise flow logic plots clean
+.PHONY: all rtl cdac-check layout test convert signoff crossings model-records noise flow logic plots clean energy-cells
 
 all: rtl cdac-check layout
 
@@ -34,6 +34,11 @@ rules:
 # the crossing corners, run once outside ci; the results are committed
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# the full search with the logic as kit cells, run outside ci on one core, to
+# check the energy bench's split of the macro and the logic against transistors
+energy-cells: all
+	signoff sim benches/energy_cells.toml energy_cells --corner tt -j 1 --out build/energy_cells
 
 # full-code linearity and a long spectrum on the model, run outside ci; the results are committed
 model-records: all

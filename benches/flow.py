@@ -16,6 +16,10 @@ SDC = ROOT / "flow" / "sar_ctrl.sdc"
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 CORES = 2  # CI runs this beside many one-thread ngspice runs, maybe on 2 cores
 RUN = "ihp-sg13g2/sar_ctrl/base"
+# kit cells of the RTL: one output buffer for each output pin, and the clock
+# gates, which pre_floorplan.tcl counts in the synthesised netlist
+OUTPUT_BUFFERS = 21
+KEPT = re.compile(r"(?m)^leaps: (\d+) output buffers kept \(dont_touch\), (\d+) clock gates$")
 READ = ("setup_slack_ns", "hold_slack_ns", "antenna_nets", "output_buffers", "clock_gates", "open_supply_pins")
 
 
@@ -38,7 +42,15 @@ def need(path):
     return path
 
 
-def readout(work, results, lib, corner):
+def kept_cells(log):
+    """Output buffers and clock gates that pre_floorplan.tcl counted, from the floorplan log."""
+    found = KEPT.findall(log)
+    if len(found) != 1:
+        raise FlowError(f"the floorplan log counts the RTL's kit cells {len(found)} times, once expected")
+    return tuple(int(count) for count in found[0])
+
+
+def readout(work, results, lib, corner, gates):
     """{name: value} of one corner's session; every name of READ is required."""
     env = dict(os.environ, LEAPS_LIB=str(need(lib)), LEAPS_ODB=str(need(results / "6_final.odb")),
                LEAPS_SPEF=str(need(results / "6_final.spef")), LEAPS_SDC=str(SDC),
@@ -55,9 +67,10 @@ def readout(work, results, lib, corner):
     for name in READ:
         if name not in found or not math.isfinite(found[name]) or abs(found[name]) > 1e6:
             raise FlowError(f"{corner}: no finite {name} in {work}/readout_{corner}.log")
-    if found["output_buffers"] != 21 or found["clock_gates"] != 1:
+    if found["output_buffers"] != OUTPUT_BUFFERS or found["clock_gates"] != gates:
         raise FlowError(f"{corner}: the routed design lost kit cells of the RTL "
-                        f"({found['output_buffers']:.0f} of 21 output buffers, {found['clock_gates']:.0f} clock gate)")
+                        f"({found['output_buffers']:.0f} of {OUTPUT_BUFFERS} output buffers, "
+                        f"{found['clock_gates']:.0f} of {gates} clock gates)")
     if found["open_supply_pins"]:
         raise FlowError(f"{corner}: {found['open_supply_pins']:.0f} supply pins are not connected")
     return found
@@ -90,7 +103,10 @@ def main():
          f"NUM_CORES={CORES}", "finish"], work, work / "flow.log")
 
     results, reports, logs = (work / folder / RUN for folder in ("results", "reports", "logs"))
-    corners = {corner: readout(work, results, kit / lib, corner) for corner, lib in CORNERS.items()}
+    buffers, gates = kept_cells(need(logs / "2_1_floorplan.log").read_text())
+    if buffers != OUTPUT_BUFFERS or not gates:
+        raise FlowError(f"synthesis kept {buffers} of {OUTPUT_BUFFERS} output buffers and {gates} clock gates")
+    corners = {corner: readout(work, results, kit / lib, corner, gates) for corner, lib in CORNERS.items()}
     drc = route_violations(reports, logs)
     antenna = max(int(found["antenna_nets"]) for found in corners.values())
 

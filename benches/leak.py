@@ -17,7 +17,7 @@ sys.path.insert(0, __file__.rsplit("/benches/", 1)[0])
 
 from leaps import hold
 from leaps.cdac import GROUP_UNITS, group_capacitances
-from leaps.frontend import EDGE, PERIOD, TRIM_MIDDLE, deck, pin_drivers, pwl
+from leaps.frontend import CONFIG_NODES, EDGE, PERIOD, TRIM_MIDDLE, deck, pin_drivers, pwl
 from leaps.measure import MeasureError
 from leaps.spice import (SimulationError, bench_main, Corner, nodesets, parse_values, read_wrdata, run_log,
                          work_folder)
@@ -50,7 +50,8 @@ def stand_in(vdd):
     """sar_ctrl replaced by timed sources through kit buffers on vddl: track
     from rise 0 to 3, SAMPLE from rise 2 to 11, D7 from rise 2, CKC low."""
     lines = [
-        ".subckt sar_ctrl clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0",
+        ".subckt sar_ctrl clk start rst_n dec " + CONFIG_NODES,
+            "+ track sample ckc d7 d6 d5 d4 d3 d2 d1 d0",
         "+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl vss",
         f"vtrack track_s vss {pwl([(0, 0), (rise(0), 0), (rise(0) + EDGE, vdd), (rise(3), vdd), (rise(3) + EDGE, 0)])}",
         f"vsample sample_s vss {pwl([(0, 0), (rise(2), 0), (rise(2) + EDGE, vdd), (rise(11), vdd), (rise(11) + EDGE, 0)])}",

@@ -42,11 +42,14 @@ def main():
     finished = "sar_ctrl_reset_tb finished"
     reset_checks = read_count(output, "checks", finished)
     unknown_outputs = read_count(output, "unknown_outputs", finished)
+    # conversions after the reset that missed the register file's reset values
+    reset_failures = read_count(output, "failures", finished)
 
     print(f"conversions = {conversions}")
     print(f"checks = {checks}")
     print(f"reset_checks = {reset_checks}")
-    print(f"failures = {failures}")
+    print(f"reset_failures = {reset_failures}")
+    print(f"failures = {failures + reset_failures}")
     print(f"unknown_outputs = {unknown_outputs}")
 
 

@@ -15,7 +15,8 @@ xdut pd vddl rst_n track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vdd 0 pwrsw
 * the mapped logic on vddl with its clock stopped, so its gates, wells and
 * leakage are the load; the comparator's decision held low
-xlogic 0 0 rst_n 0 track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
+xlogic 0 0 rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl 0 sar_ctrl
 
 .control

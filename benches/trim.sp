@@ -51,7 +51,8 @@ xtrim0 trim0 trim0_s vbench 0 sg13g2_buf_1
 * circuit
 * vin at vdd / 2 with trial code 1000_0000 holds top near vdd from rise 2,
 * and at the unit step the code becomes 1000_0001
-.subckt sar_ctrl clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
+.subckt sar_ctrl clk start rst_n dec mode2 mode1 mode0 cfg_we cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0
++ track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl vss
 vtrack track_s vss pwl(0 0 {rise0} 0 {rise0 + edge} {vdd} {rise3} {vdd} {rise3 + edge} 0)
 vsample sample_s vss pwl(0 0 {rise2} 0 {rise2 + edge} {vdd})
@@ -70,7 +71,9 @@ xd1 d1 vss vddl vss sg13g2_buf_2
 xd0 d0 d0_s vddl vss sg13g2_buf_2
 .ends sar_ctrl
 
-xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
+xdut vdd 0 vin clk start pd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ trim4 trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc
 
 * saved nodes

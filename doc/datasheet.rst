@@ -62,6 +62,18 @@ Pins
    * - START
      - input
      - level; a conversion begins at the first rising CLK edge with START and READY high and no conversion running
+   * - MODE[2:0]
+     - input
+     - search mode of the next conversion, read at rise 1 (see Search modes)
+   * - CFG_WE
+     - input
+     - register file write enable, taken at a rising CLK edge while no conversion runs
+   * - CFG_ADDR[2:0]
+     - input
+     - register file address
+   * - CFG_DATA[7:0]
+     - input
+     - register file write data
    * - PD
      - input
      - power-down and reset, active high
@@ -70,7 +82,7 @@ Pins
      - comparator offset trim code, static; 16 is the middle
    * - DOUT[7:0]
      - output
-     - last result, held until the next DONE
+     - last result (a code, a bin index or a threshold bit, by mode), held until the next DONE
    * - DONE
      - output
      - high for one cycle when DOUT changes
@@ -114,6 +126,150 @@ One conversion takes twelve rising CLK edges (10 us at 1.2 MHz). START held high
    * - 11
      - rise 11
      - DOUT takes the result and DONE rises for one cycle. The bottom plates keep the final code, SAMPLE falls, and refsw turns M1 on and lets its well down once M1's gate is sensed low
+
+Search modes
+------------
+
+MODE[2:0] selects the search of each conversion. The logic reads it at rise 1, so MODE must be valid from the edge that starts the conversion until rise 1. Every mode samples VIN as the full search does and decides the MSB first, at the trial code 1000_0000. After that it tries only levels strictly inside the interval of codes that its decisions leave (the bracket), which lies in VIN's half of the range. TOP is VDD plus the trial level less VIN, so it stays between 0.5 and 1.5 VDD in every mode, as the boosted reference switch requires. No register content can make the logic try a level outside the bracket.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE
+     - Search
+     - Decisions
+     - DOUT
+   * - 0, 5, 6, 7
+     - full 8-bit binary search
+     - 8
+     - code
+   * - 1
+     - reduced resolution: the first R decisions of the binary search
+     - R
+     - code with its 8 - R low bits at 0
+   * - 2
+     - threshold: the MSB, then a decision at the threshold T if T lies inside the bracket
+     - 1 to 3
+     - DOUT[0] is 1 when the code is T or more, other bits 0
+   * - 3
+     - bins: a binary search over the bin edges inside the bracket
+     - 1 to 5
+     - DOUT[2:0] is the number of edges at or below the code, other bits 0
+   * - 4
+     - from the last code L: the MSB, then L if it lies inside the bracket, then L + 1, L + 2, L + 4 ... (or L - 1, L - 2, L - 4 ...) while the input stays beyond the trial, then a binary search of what is left. A full search where L is not inside the bracket
+     - 3 to 15
+     - code
+
+One edge never raises more than 64 units of the array's groups below the MSB, and never drops more than 64, which is the most that the binary search moves. A larger move kicks a plate that its driver holds past the supply rail through the array. When the next level of a mode lies farther away, the logic first tries the level that changes only the highest bit in which the two codes differ (moving up), or that only clears the lower bits that must go (moving down), and keeps that decision. A threshold beyond 192 or between 65 and 127, a first bin edge there, or a last code there, therefore costs one more decision, and the decision counts above include it.
+
+A conversion of n decisions lasts n + 4 cycles from the edge that starts it to the edge that can start the next: three cycles of tracking and sampling, the n decisions, and the cycle in which DONE is high. The last decision is taken at rise n + 3, where DOUT takes the result, DONE rises and SAMPLE falls. The bottom plates then move to the lower end of the final bracket, or stay on the last trial where that move would exceed the limit above, so TOP may be anywhere between 0.5 and 1.5 VDD when refsw turns on. The search registers are clocked only while a conversion runs, so between conversions the logic clocks its sequencer alone. With START held high the next conversion begins at the edge after the DONE cycle, so the conversion rate rises as the search gets shorter.
+
+The last code is the result of the last full search or search from the last code. Reduced-resolution, threshold and bin conversions leave it unchanged. PD clears it to 128, and a last code of 128 gives a full search, so the first conversion after a wake-up is a full one. An unchanged input takes 3 or 4 decisions, and a change of d codes within the same half about 2 log2(d) + 3. An input that has crossed into the other half gets a full search.
+
+.. list-table:: Examples
+   :header-rows: 1
+
+   * - Conversion
+     - Trial codes
+     - Cycles
+     - DOUT
+   * - full search, code 100
+     - 128, 64, 96, 112, 104, 100, 102, 101
+     - 12
+     - 100
+   * - 4 bits, code 100
+     - 128, 64, 96, 112
+     - 8
+     - 96
+   * - threshold 160, code 170
+     - 128, 160
+     - 6
+     - 1
+   * - threshold 90, code 100
+     - 128, 64, 90
+     - 7
+     - 1
+   * - bins at 50, 100 and 200, code 210
+     - 128, 192, 200
+     - 7
+     - 3
+   * - from last code 160, code 160
+     - 128, 160, 161
+     - 7
+     - 160
+   * - from last code 200, code 203
+     - 128, 192, 200, 201, 202, 204, 203
+     - 11
+     - 203
+   * - from last code 160, code 120
+     - 128, 64, 96, 112, 120, 124, 122, 121
+     - 12
+     - 120
+
+Registers
+~~~~~~~~~
+
+The register file is written at a rising CLK edge with CFG_WE high, CFG_ADDR selecting the register and CFG_DATA holding the byte. A write is taken only at an edge at which no conversion runs, which includes the edge that ends the DONE cycle and the edge that starts a conversion. A write at the starting edge is used by the conversion that it starts. Writes during a conversion are ignored. PD resets every register, so the registers must be written again after each wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CFG_ADDR
+     - Bits
+     - Name
+     - Function
+     - Reset
+   * - 0
+     - 3:0
+     - RESOLUTION
+     - bits of a reduced-resolution conversion, 1 to 8. 0 and 9 to 15 read as 8
+     - 8
+   * - 0
+     - 6:4
+     - EDGES
+     - number of bin edges, 0 to 7
+     - 0
+   * - 1
+     - 7:0
+     - THRESHOLD, EDGE1
+     - the threshold, which is also the first bin edge
+     - 128
+   * - 2 to 7
+     - 7:0
+     - EDGE2 to EDGE7
+     - bin edges, strictly ascending after EDGE1
+     - 0
+
+The threshold shares its register with the first bin edge because eight bytes cannot hold a separate threshold beside seven edges, a resolution and a count. Bin edges must be strictly ascending. With edges out of order a bin conversion still tries no level outside the bracket, but its bin index is not defined.
+
+Timing diagrams
+~~~~~~~~~~~~~~~
+
+A threshold conversion (T = 160, code 170). Each column is one CLK cycle, numbered from the edge that starts the conversion, and D is the trial code that the logic presents to bpswitch. With START held high the next conversion starts at the edge after cycle 5.
+
+.. code-block:: text
+
+   cycle    0     1     2     3     4     5
+   CLK      ~~~___~~~___~~~___~~~___~~~___~~~___
+   TRACK    ~~~~~~~~~~~~~~~~~~__________________
+   SAMPLE   ____________~~~~~~~~~~~~~~~~~~______
+   CKC      _____________________~~~___~~~______
+   DONE     ______________________________~~~~~~
+   D                    <128  <160        <160
+   DOUT                                   <00000001
+
+A search from the last code with the input unchanged (L = 160, code 160).
+
+.. code-block:: text
+
+   cycle    0     1     2     3     4     5     6
+   CLK      ~~~___~~~___~~~___~~~___~~~___~~~___~~~___
+   TRACK    ~~~~~~~~~~~~~~~~~~________________________
+   SAMPLE   ____________~~~~~~~~~~~~~~~~~~~~~~~~______
+   CKC      _____________________~~~___~~~___~~~______
+   DONE     ____________________________________~~~~~~
+   D                    <128  <160  <161        <160
+   DOUT                                         <160
 
 Timing
 ------

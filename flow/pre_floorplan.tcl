@@ -1,7 +1,8 @@
-# the output buffers of the RTL are kept as drawn (dont_touch). the clock gate
-# is not, since dont_touch would stop the tree builder moving the clock
-# inverter next to it; the platform lists it as dont_use, so nothing swaps it.
-# global_connect skips dont_touch instances, so their supplies go first
+# the output buffers of the RTL are kept as drawn (dont_touch). the clock gates
+# are not, since dont_touch would stop the tree builder moving the clock
+# inverter next to the comparator's gate; the platform lists the cell as
+# dont_use, so nothing swaps them. global_connect skips dont_touch instances,
+# so their supplies go first
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
@@ -16,7 +17,7 @@ foreach inst [[ord::get_db_block] getInsts] {
     incr gates
   }
 }
-puts "leaps: $buffers output buffers kept (dont_touch), $gates clock gate"
-if {$buffers != 21 || $gates != 1} {
-  error "leaps: expected 21 output buffers and one clock gate of the RTL"
+puts "leaps: $buffers output buffers kept (dont_touch), $gates clock gates"
+if {$buffers != 21 || $gates == 0} {
+  error "leaps: expected 21 output buffers and the clock gates of the RTL"
 }

@@ -30,6 +30,11 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.2 * $clk_period}] [get_ports start]
 set_input_delay {*}$outside -min 0 [get_ports start]
 
+# mode and the register file's write port come from the same host registers
+set host_inputs [get_ports {mode[*] cfg_we cfg_addr[*] cfg_data[*]}]
+set_input_delay {*}$outside -max [expr {0.2 * $clk_period}] $host_inputs
+set_input_delay {*}$outside -min 0 $host_inputs
+
 # dec: the comparator's SR latch, set after ckc rises at the falling CLK edge
 # and read at the next rising edge. Its budget is 200 ns after the falling
 # edge for ckc's path and the decision, plus a tenth of the period for a

@@ -5,23 +5,25 @@
 
 * sequence from refsw's senses
 * the tgs open once refsw senses m1 off, so the bottom plates float with the
-* sample. the drivers and trim plates wait for the sensed boost, and take the
-* plates again at the end of a search or in sleep, with track and sample low
+* sample. the drivers and trim plates wait for the sensed boost, and hold the
+* plates again from refsw's sensed turn-on at the end of a search, and in sleep
 xtrb track trackb vdd vss bps_inv
 xreq released trackb tgreq vdd vss bps_nor2
 xreqb tgreq tgreqb vdd vss bps_inv
-xidle track sample idle vdd vss bps_nor2
-xdreq boosted idle drvreqb vdd vss bps_nor2
+xrelb released releasedb vdd vss bps_inv
+xdreq boosted releasedb drvreqb vdd vss bps_nor2
 
-* non-overlap between tgs and drivers
-* the tgs turn on over some 10 ns, so the bottom plates move slowly enough
-* for m1 to hold top at vdd after a full-scale input change, and off fast
-xtg tgreqb drvlate tgon vdd vss bps_nor2_soft
+* tgs before drivers at the start of track, drivers after tgs at its end
+* the drivers hold the plates until the tgs conduct, because a plate left
+* floating at a rail was kicked past it by its driver's turn-off and by the
+* larger plates that the tgs moved first (b1 0.36 v over vdd, code 127 then
+* vin at vdd). the tgs turn on over some 10 ns, so the bottom plates move
+* slowly enough for m1 to hold top at vdd after a full-scale input change,
+* and off fast. the soft gate keeps its second input low for the same edge
+xtg tgreqb vss tgon vdd vss bps_nor2_soft
 xdrv drvreqb tglate drvon vdd vss bps_nor2
 xtgd1 tgon tgd1 vdd vss bps_slowinv
 xtgd2 tgd1 tglate vdd vss bps_slowinv
-xdrd1 drvon drd1 vdd vss bps_slowinv
-xdrd2 drd1 drvlate vdd vss bps_slowinv
 xtgb tgon tgonb vdd vss bps_inv_soft
 xdrb drvon drvonb vdd vss bps_inv
 

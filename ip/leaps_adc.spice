@@ -4,9 +4,11 @@
 * of the supply current. vdd_reference is the conversion reference: m1's
 * source with refsw's pump, and the comparator's reference input
 .subckt leaps_core vdd_reference vdd_switch vdd_comparator vdd_power vss vin clk start pd
++ mode2 mode1 mode0 cfg_we cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0
 + trim4 trim3 trim2 trim1 trim0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready
 
-xlogic clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
+xlogic clk start rst_n dec mode2 mode1 mode0 cfg_we cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0
++ track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl vss sar_ctrl
 
 xpower pd vddl rst_n track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
@@ -42,8 +44,12 @@ xcwd0 d0 vss cparasitic c=20f
 xcwrst rst_n vss cparasitic c=20f
 .ends leaps_core
 
-.subckt leaps_adc vdd vss vin clk start pd trim4 trim3 trim2 trim1 trim0
+.subckt leaps_adc vdd vss vin clk start pd
++ mode2 mode1 mode0 cfg_we cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0
++ trim4 trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready
-xcore vdd vdd vdd vdd vss vin clk start pd trim4 trim3 trim2 trim1 trim0
+xcore vdd vdd vdd vdd vss vin clk start pd
++ mode2 mode1 mode0 cfg_we cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0
++ trim4 trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_core
 .ends leaps_adc

@@ -1,6 +1,8 @@
 * sar_ctrl as its RTL under d_cosim (Icarus) with kit output buffers
 
-.subckt sar_ctrl clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
+.subckt sar_ctrl clk start rst_n dec mode2 mode1 mode0 cfg_we cfg_addr2 cfg_addr1 cfg_addr0
++ cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0
++ track sample ckc d7 d6 d5 d4 d3 d2 d1 d0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl vss
 
 * model card written by rtl/Makefile, holds the absolute path of the .vvp
@@ -10,12 +12,17 @@
 * the threshold follows vddl/2. a single threshold gives no unknown state,
 * because a 0-x-1 edge would clock the RTL twice
 ehalf half vss vddl vss 0.5
-ain [%vd(clk half) %vd(start half) %vd(rst_n half) %vd(dec half)]
-+ [clk_d start_d rst_n_d dec_d] sar_ctrl_in
+ain [%vd(clk half) %vd(start half) %vd(rst_n half) %vd(dec half) %vd(mode2 half) %vd(mode1 half)
++ %vd(mode0 half) %vd(cfg_we half) %vd(cfg_addr2 half) %vd(cfg_addr1 half) %vd(cfg_addr0 half) %vd(cfg_data7 half)
++ %vd(cfg_data6 half) %vd(cfg_data5 half) %vd(cfg_data4 half) %vd(cfg_data3 half) %vd(cfg_data2 half) %vd(cfg_data1 half)
++ %vd(cfg_data0 half)]
++ [clk_d start_d rst_n_d dec_d mode2_d mode1_d mode0_d cfg_we_d cfg_addr2_d cfg_addr1_d
++ cfg_addr0_d cfg_data7_d cfg_data6_d cfg_data5_d cfg_data4_d cfg_data3_d cfg_data2_d cfg_data1_d cfg_data0_d] sar_ctrl_in
 .model sar_ctrl_in adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 
 * logic
-acore [clk_d start_d rst_n_d dec_d]
+acore [clk_d start_d rst_n_d dec_d mode2_d mode1_d mode0_d cfg_we_d cfg_addr2_d cfg_addr1_d
++ cfg_addr0_d cfg_data7_d cfg_data6_d cfg_data5_d cfg_data4_d cfg_data3_d cfg_data2_d cfg_data1_d cfg_data0_d]
 + [track_d sample_d ckc_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d done_d ready_d]
 + sar_ctrl_rtl

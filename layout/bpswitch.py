@@ -31,7 +31,7 @@ SHORTEST = 0.75
 DRIVER_N = ["xdr{0}.xdnd", "xdr{0}.xdne", "xdr{0}.xupe", "xdr{0}.xupn", "xdr{0}.xoutn", "xtn{0}"]
 DRIVER_P = ["xtp{0}", "xdr{0}.xoutp", "xdr{0}.xupd", "xdr{0}.xupp", "xdr{0}.xdnp1", "xdr{0}.xdnp2"]
 GROUPS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0"]
-SHARED = ["xtrb", "xreq", "xreqb", "xidle", "xdreq", "xtg", "xdrv", "xtgd1", "xtgd2", "xdrd1", "xdrd2",
+SHARED = ["xtrb", "xreq", "xreqb", "xrelb", "xdreq", "xtg", "xdrv", "xtgd1", "xtgd2",
           "xtgb", "xdrb", "xsel", "xselt"]
 INPUTS_BELOW = re.compile(r"d\d|trim\d")
 INPUTS_LEFT = ("vin", "track", "sample", "released", "boosted")

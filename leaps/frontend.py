@@ -9,6 +9,7 @@ from dataclasses import dataclass
 
 from . import measure, search
 from .spice import COSIM_LOGIC, TOP_LEVEL, kit_cells, nodesets, run_deck, run_log
+from .stress import read_waveforms, value_at
 
 PERIOD = 1 / 1.2e6
 EDGE = 0.1e-9
@@ -25,6 +26,13 @@ MSB_TRIAL = 0b1000_0000
 
 DOUT = [f"dout{k}" for k in range(7, -1, -1)]
 D_BITS = [f"d{k}" for k in range(7, -1, -1)]
+
+# search mode and register file pins, in the order of the top level
+CONFIG_PINS = (["mode2", "mode1", "mode0", "cfg_we", "cfg_addr2", "cfg_addr1", "cfg_addr0"]
+               + [f"cfg_data{k}" for k in range(7, -1, -1)])
+CONFIG_NODES = " ".join(CONFIG_PINS)
+# pins that a bench does not drive share one node tied low
+CONFIG_LOW = "config_low"
 
 
 def pwl(points):
@@ -99,7 +107,8 @@ class Sequence:
         vdd = self.vdd
         stop = self.stop
         lines = [
-            ".subckt sar_ctrl clk start rst_n dec track sample ckc d7 d6 d5 d4 d3 d2 d1 d0",
+            ".subckt sar_ctrl clk start rst_n dec " + CONFIG_NODES,
+            "+ track sample ckc d7 d6 d5 d4 d3 d2 d1 d0",
             "+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready vddl vss",
             f"vtrack track_s vss {pwl(pulse_points(vdd, [(self.rise(0), self.rise(3))], stop))}",
             f"vsample sample_s vss {pwl(pulse_points(vdd, [(self.rise(2), stop)], stop))}",
@@ -117,8 +126,13 @@ class Sequence:
         return "\n".join(lines)
 
 
-def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vin_source=None):
-    """Bench sources, through kit buffers on a bench supply apart from vdd."""
+def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vin_source=None,
+                config_points=None):
+    """Bench sources, through kit buffers on a bench supply apart from vdd.
+
+    config_points maps a mode or register file pin to its PWL points; the
+    pins left out share one node tied low (CONFIG_LOW).
+    """
     lines = [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
     lines.append(vin_source)
     # source impedance and 10 pF of pad and board: the capacitance also keeps the vin node
@@ -138,15 +152,30 @@ def pin_drivers(vdd, trim, pd_points=None, clk_start=None, start_points=None, vi
         lines.append(f"vstart start_s 0 {pwl(start_points) if start_points else '0'}")
         lines.append("xclk clk clk_s vbench 0 sg13g2_buf_1")
         lines.append("xstart start start_s vbench 0 sg13g2_buf_1")
+    # the mode and register file pins reach the logic alone, so a source
+    # through 1 kOhm drives each, with no kit cells to add to every time step
+    lines.append(f"r{CONFIG_LOW} {CONFIG_LOW} 0 1k")
+    for name, points in (config_points or {}).items():
+        lines.append(f"v{name} {name}_s 0 {pwl(points)}")
+        lines.append(f"r{name} {name}_s {name} 1k")
     return "\n".join(lines)
 
 
-DUT = ("xdut vdd 0 vin clk start pd trim4 trim3 trim2 trim1 trim0 "
-       "dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc")
+def config_nodes(driven=()):
+    """The DUT's mode and register file nodes: its own for a driven pin, else CONFIG_LOW."""
+    return " ".join(name if name in driven else CONFIG_LOW for name in CONFIG_PINS)
+
+
+def dut(driven=()):
+    return (f"xdut vdd 0 vin clk start pd {config_nodes(driven)} trim4 trim3 trim2 trim1 trim0 "
+            "dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_adc")
+
+
+DUT = dut()
 
 # the core's supply ports, each fed from vdd through a 0 v bench source
 SUPPLIES = ("reference", "switch", "comparator", "power")
-CORE_DUT = ("xdut " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 vin clk start pd "
+CORE_DUT = ("xdut " + " ".join(f"vdd_{name}" for name in SUPPLIES) + f" 0 vin clk start pd {config_nodes()} "
             "trim4 trim3 trim2 trim1 trim0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_core")
 SUPPLY_METERS = "\n".join(f"v{name} vdd vdd_{name} 0" for name in SUPPLIES)
 
@@ -298,3 +327,192 @@ def conversions(corner, folder, levels, trim, tag):
     values = run_deck(folder / tag, "conversion", text, names)
     return [measure.bits_to_code([measure.logic_level(values[f"{name}_{k}"], vdd) for name in DOUT])
             for k in range(len(levels))]
+
+
+@dataclass
+class ModeConversion:
+    """One conversion of a mode run.
+
+    writes are (address, data) pairs for the register file, taken in order
+    at the idle edges just before the launch edge and at the launch edge
+    itself. decisions is the count that the search must take, which sets
+    the edge of DONE.
+    """
+    vin: float
+    mode: int
+    writes: tuple = ()
+    decisions: int = 8
+
+
+# the synchroniser raises READY after two clock edges, so the third can launch
+READY_EDGES = 2
+
+
+class ModeSchedule:
+    """Clock cycles of a mode run, counted from the first clock rise.
+
+    START stays high, so each conversion launches at the edge that ends the
+    last one's DONE cycle. Where a conversion needs more than one write,
+    START drops for the extra edges. Pins change half a cycle before the
+    edge that takes them.
+    """
+
+    def __init__(self, conversions, clk_start=400e-9):
+        if not conversions:
+            raise measure.MeasureError("no conversions to schedule")
+        self.conversions = list(conversions)
+        self.clk_start = clk_start
+        self.launches, self.dones, self.start_low = [], [], []
+        end = None
+        for conversion in self.conversions:
+            if not 0 <= conversion.mode < 8 or conversion.decisions < 1:
+                raise measure.MeasureError(f"mode {conversion.mode} with {conversion.decisions} decisions")
+            for address, data in conversion.writes:
+                if not (0 <= address < 8 and 0 <= data < 256):
+                    raise measure.MeasureError(f"register write {address}, {data} out of range")
+            extra = max(0, len(conversion.writes) - 1)
+            if end is None:
+                launch = max(READY_EDGES, extra)
+                if launch > READY_EDGES:
+                    self.start_low.append((0.0, launch - 0.5))
+            else:
+                launch = end + extra
+                if extra:
+                    self.start_low.append((end - 0.5, launch - 0.5))
+            self.launches.append(launch)
+            self.dones.append(launch + 3 + conversion.decisions)
+            end = self.dones[-1] + 1
+
+    def time(self, cycles):
+        return self.clk_start + cycles * PERIOD
+
+    def setup(self, edge):
+        """When a pin taken at an edge changes; for the first edge, once PD has fallen."""
+        return max(self.time(edge - 0.5), self.clk_start / 2)
+
+    @property
+    def stop(self):
+        return self.time(self.dones[-1] + 0.5) + 10e-9
+
+    def writes(self):
+        """(edge, address, data) of every register write."""
+        edges = []
+        for launch, conversion in zip(self.launches, self.conversions):
+            first = launch - len(conversion.writes) + 1
+            edges += [(first + index, address, data) for index, (address, data) in enumerate(conversion.writes)]
+        return edges
+
+    def expected(self, last):
+        """Expected TRACK and DONE levels in the middle of each cycle from 0 to last."""
+        track = [0] * (last + 1)
+        done = [0] * (last + 1)
+        for launch, finish in zip(self.launches, self.dones):
+            for cycle in range(launch, launch + 3):
+                if cycle <= last:
+                    track[cycle] = 1
+            if finish <= last:
+                done[finish] = 1
+        return track, done
+
+    def drivers(self, vdd):
+        """Input points and the points of every register and MODE pin that goes high."""
+        stop = self.stop
+        vin = [(0.0, self.conversions[0].vin)]
+        mode_steps = [(self.setup(0), self.conversions[0].mode)]
+        for done, conversion in zip(self.dones, self.conversions[1:]):
+            moved = self.time(done + 0.5)
+            vin += [(moved, vin[-1][1]), (moved + 1e-9, conversion.vin)]
+            mode_steps.append((moved, conversion.mode))
+        vin.append((stop, vin[-1][1]))
+
+        pins = {}
+        for bit in range(3):
+            pins[f"mode{bit}"] = step_points(vdd, mode_steps, bit, stop)
+        writes = self.writes()
+        address_steps = [(self.setup(edge), address) for edge, address, _ in writes]
+        data_steps = [(self.setup(edge), data) for edge, _, data in writes]
+        for bit in range(3):
+            pins[f"cfg_addr{bit}"] = step_points(vdd, address_steps, bit, stop)
+        for bit in range(8):
+            pins[f"cfg_data{bit}"] = step_points(vdd, data_steps, bit, stop)
+        windows = []
+        for edge, _, _ in writes:
+            if windows and windows[-1][1] == self.setup(edge):
+                windows[-1] = (windows[-1][0], self.time(edge + 0.5))
+            else:
+                windows.append((self.setup(edge), self.time(edge + 0.5)))
+        pins["cfg_we"] = pulse_points(vdd, windows, stop)
+        driven = {name: points for name, points in pins.items() if any(level > 0 for _, level in points)}
+
+        high, begin = [], 0.0
+        for low_from, low_to in self.start_low:
+            if low_from > begin:
+                high.append((self.time(begin) if begin else 0.0, self.time(low_from)))
+            begin = low_to
+        high.append((self.time(begin) if begin else 0.0, stop + PERIOD))
+        return vin, driven, pulse_points(vdd, high, stop)
+
+
+def timeline_error(expected_track, expected_done, track, done):
+    """What differs between the expected and the read TRACK and DONE cycles, or None."""
+    if len(track) != len(expected_track) or len(done) != len(expected_done):
+        return f"{len(track)} cycles read against {len(expected_track)} expected"
+    problems = []
+    for name, expected, read in (("TRACK", expected_track, track), ("DONE", expected_done, done)):
+        wrong = [cycle for cycle, (a, b) in enumerate(zip(expected, read)) if a != b]
+        if wrong:
+            high = [cycle for cycle, level in enumerate(read) if level]
+            wanted = [cycle for cycle, level in enumerate(expected) if level]
+            problems.append(f"{name} high in cycles {high}, expected {wanted}")
+    return "; ".join(problems) or None
+
+
+MODE_WAVES = "mode_waves.txt"
+TRACK = "xdut.xcore.track"
+
+
+def mode_conversions(corner, folder, conversions, trim, tag, nodes=()):
+    """Codes on DOUT of back-to-back conversions in their modes, with the RTL under d_cosim.
+
+    Each conversion must launch and raise DONE at the edges that its ideal
+    search gives, or the run fails: its set-up went wrong, or a wrong result
+    moved a later search (a last code). nodes are saved beside those read,
+    for tracing a conversion.
+    """
+    vdd = corner.vdd
+    schedule = ModeSchedule(conversions)
+    stop = schedule.stop
+    vin, driven, start = schedule.drivers(vdd)
+    body = pin_drivers(vdd, trim, pd_points=[(0, vdd), (100e-9, vdd), (100e-9 + EDGE, 0), (stop, 0)],
+                       clk_start=schedule.clk_start, start_points=start,
+                       vin_source=f"vin vin_src 0 {pwl(vin)}", config_points=driven)
+    vectors = [f"v({name})" for name in ["done", TRACK] + DOUT + list(nodes)]
+    prints = ["set wr_singlescale", "set wr_vecnames", f"wrdata {MODE_WAVES} {' '.join(vectors)}"]
+    text = deck("leaps conversions in search modes", corner, body, f".include {COSIM_LOGIC}",
+                vectors, f"tran 1n {stop:.6g} 0 20n", prints, dut=dut(driven))
+
+    run_folder = folder / tag
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / MODE_WAVES).unlink(missing_ok=True)
+    run_deck(run_folder, "conversion", text, [])
+    times, voltages = read_waveforms(run_folder / MODE_WAVES)
+    missing = [name for name in ["done", TRACK] + DOUT if name not in voltages]
+    if missing:
+        raise measure.MeasureError(f"{tag}: no waveform of {', '.join(missing)}")
+    if times[-1] < stop * 0.999:
+        raise measure.MeasureError(f"{tag}: waveforms end at {times[-1]:.6g} s, before {stop:.6g} s")
+
+    def level(name, cycles):
+        return measure.logic_level(value_at(times, voltages[name], schedule.time(cycles)), vdd)
+
+    last = schedule.dones[-1]
+    track = [level(TRACK, cycle + 0.5) for cycle in range(last + 1)]
+    done = [level("done", cycle + 0.5) for cycle in range(last + 1)]
+    def code(finish):
+        return measure.bits_to_code([level(name, finish + 0.5) for name in DOUT])
+
+    problem = timeline_error(*schedule.expected(last), track, done)
+    if problem:
+        seen = [code(cycle) for cycle, high in enumerate(done) if high]
+        raise measure.MeasureError(f"{tag}: conversions out of step, {problem}, DOUT {seen} in the DONE cycles read")
+    return [code(finish) for finish in schedule.dones]

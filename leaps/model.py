@@ -180,8 +180,13 @@ class Model:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.program = compile_testbench(self.folder, "leaps_model_tb", SOURCES)
 
-    def convert(self, parameters, levels, trim, tag):
-        """Codes of back-to-back conversions of the levels, in order."""
+    def convert(self, parameters, levels, trim, tag, settings=None):
+        """What DOUT gives for back-to-back conversions of the levels, in order.
+
+        settings holds, for each level, its MODE and the (address, data)
+        register writes taken before its conversion; without it every
+        conversion is a full search.
+        """
         if not levels:
             raise MeasureError("no levels to convert")
         levels_path = self.folder / f"{tag}_levels.txt"
@@ -190,11 +195,34 @@ class Model:
         codes_path.unlink(missing_ok=True)
         command = ["vvp", "-n", str(self.program), *parameters.plusargs(),
                    f"+levels={levels_path}", f"+codes={codes_path}", f"+trim={trim}"]
+        if settings is not None:
+            settings_path = self.folder / f"{tag}_settings.txt"
+            settings_path.write_text(settings_text(settings, len(levels)))
+            command.append(f"+settings={settings_path}")
         result = run_tool(command, self.folder)
         (self.folder / f"{tag}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "fatal" in (result.stdout + result.stderr).lower():
             raise SimulationError(f"the model stopped, see {self.folder / tag}.log")
         return read_codes(codes_path, len(levels))
+
+
+def settings_text(settings, count):
+    """One line a conversion: MODE, the count of writes, then address and data of each."""
+    if len(settings) != count:
+        raise MeasureError(f"{len(settings)} settings for {count} levels")
+    lines = []
+    for mode, writes in settings:
+        if not isinstance(mode, int) or not 0 <= mode < 8:
+            raise MeasureError(f"mode {mode!r} is not 0 to 7")
+        if len(writes) > 8:
+            raise MeasureError(f"{len(writes)} writes before one conversion, at most 8")
+        fields = [mode, len(writes)]
+        for address, data in writes:
+            if not (isinstance(address, int) and isinstance(data, int) and 0 <= address < 8 and 0 <= data < 256):
+                raise MeasureError(f"register write {address!r}, {data!r} out of range")
+            fields += [address, data]
+        lines.append(" ".join(map(str, fields)) + "\n")
+    return "".join(lines)
 
 
 def read_codes(path, count):

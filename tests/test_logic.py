@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import pytest
 
 from leaps.logic import read_count
@@ -45,3 +48,67 @@ def test_count_after_the_finished_line():
     log = LOG.replace("failures = 0\n", "") + "failures = 0\n"
     with pytest.raises(SimulationError, match="not a count"):
         read_count(log, "failures", FINISHED)
+
+
+RESET_FINISHED = "sar_ctrl_reset_tb finished"
+
+RESET_LOG = """checks = 23940
+unknown_outputs = 0
+failures = 0
+sar_ctrl_reset_tb finished
+tb/sar_ctrl_reset_tb.sv:238: $finish called at 160834462 (1ps)
+"""
+
+
+def test_counts_of_the_reset_test():
+    log = RESET_LOG.replace("unknown_outputs = 0", "unknown_outputs = 2").replace("failures = 0", "failures = 5")
+    assert read_count(log, "unknown_outputs", RESET_FINISHED) == 2
+    assert read_count(log, "failures", RESET_FINISHED) == 5
+    assert read_count(log, "checks", RESET_FINISHED) == 23940
+
+
+def test_reset_conversion_failures_are_counted():
+    failed = ("FAIL mode 2, code 100, clk running: trials 128, dout 00000001, 1 done pulses; "
+              "expected 1 trials, dout 0\n")
+    log = failed + RESET_LOG.replace("failures = 0", "failures = 1")
+    assert read_count(log, "failures", RESET_FINISHED) == 1
+
+
+def test_reset_test_without_its_failures_line():
+    with pytest.raises(SimulationError, match="0 lines"):
+        read_count(RESET_LOG.replace("failures = 0\n", ""), "failures", RESET_FINISHED)
+
+
+def test_reset_test_read_with_the_main_testbench_finished_line():
+    with pytest.raises(SimulationError, match="did not reach its end"):
+        read_count(RESET_LOG, "failures", FINISHED)
+
+
+def flow_bench():
+    """benches/flow.py as a module; the benches folder is no package."""
+    path = Path(__file__).resolve().parents[1] / "benches" / "flow.py"
+    spec = importlib.util.spec_from_file_location("flow_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+FLOORPLAN_LOG = """source /work/flow/pre_floorplan.tcl
+leaps: 21 output buffers kept (dont_touch), 14 clock gates
+Report metrics stage 2, floorplan final...
+"""
+
+
+def test_kit_cells_counted_at_the_floorplan():
+    assert flow_bench().kept_cells(FLOORPLAN_LOG) == (21, 14)
+
+
+@pytest.mark.parametrize("log", [
+    FLOORPLAN_LOG.replace("14 clock gates", "fourteen clock gates"),
+    FLOORPLAN_LOG.replace("leaps: 21 output buffers kept (dont_touch), 14 clock gates\n", ""),
+    FLOORPLAN_LOG + "leaps: 21 output buffers kept (dont_touch), 13 clock gates\n",
+])
+def test_kit_cells_garbled_missing_or_repeated(log):
+    bench = flow_bench()
+    with pytest.raises(bench.FlowError, match="times, once expected"):
+        bench.kept_cells(log)

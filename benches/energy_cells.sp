@@ -1,4 +1,4 @@
-leaps energy per conversion
+leaps energy per conversion, logic as kit cells
 
 * includes
 .include ../ip/leaps_adc.spice
@@ -32,10 +32,14 @@ xtrim3 trim3 0 vbench 0 sg13g2_buf_1
 xtrim2 trim2 0 vbench 0 sg13g2_buf_1
 xtrim1 trim1 0 vbench 0 sg13g2_buf_1
 xtrim0 trim0 0 vbench 0 sg13g2_buf_1
+* mode and register file pins low: the full search with the reset registers
+xconfig_low config_low 0 vbench 0 sg13g2_buf_1
 
 * circuit
-xdut vdd_reference vdd_switch vdd_comparator vdd_power 0 vin clk start pd trim4 trim3 trim2 trim1 trim0
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_core
+xdut vdd_reference vdd_switch vdd_comparator vdd_power 0 vin clk start pd
++ config_low config_low config_low config_low config_low config_low config_low
++ config_low config_low config_low config_low config_low config_low config_low config_low
++ trim4 trim3 trim2 trim1 trim0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready leaps_core
 
 .control
 set num_threads=1
