@@ -140,13 +140,28 @@ module sar_ctrl (
     assign middle    = ({1'b0, low_next} + high_next) >> 1;
 
     // edges that the bracket settles
+    // the comparators see the bracket only in the modes that use them, so
+    // they do not switch with every decision of the other modes
+    logic [7:0] list_low;
+    logic [8:0] list_high;
+
+    assign list_low  = mode_taken == MODE_THRESHOLD || mode_taken == MODE_BINS ? low_next : 8'd0;
+    assign list_high = mode_taken == MODE_THRESHOLD || mode_taken == MODE_BINS ? high_next : 9'd256;
+
+    // the same for the step-out's bracket checks
+    logic [7:0] gallop_low;
+    logic [8:0] gallop_high;
+
+    assign gallop_low  = mode_taken == MODE_LAST ? low_next : 8'd0;
+    assign gallop_high = mode_taken == MODE_LAST ? high_next : 9'd256;
+
     always_comb begin
         settled    = 3'd0;
         below_high = 3'd0;
         for (int k = 0; k < 7; k++)
             if (3'(k) < list_count) begin
-                settled    += 3'(list[k] <= low_next);
-                below_high += 3'({1'b0, list[k]} < high_next);
+                settled    += 3'(list[k] <= list_low);
+                below_high += 3'({1'b0, list[k]} < list_high);
             end
     end
 
@@ -166,7 +181,7 @@ module sar_ctrl (
                 // a list that is not ascending can hold an edge outside the
                 // bracket, which ends the search rather than be tried
                 finish = settled >= below_high
-                      || list[edge_middle] <= low_next || {1'b0, list[edge_middle]} >= high_next;
+                      || list[edge_middle] <= list_low || {1'b0, list[edge_middle]} >= list_high;
                 target      = list[edge_middle];
                 result_next = {5'd0, settled};
             end
@@ -196,7 +211,7 @@ module sar_ctrl (
                 else
                     gallop_trial = {2'b0, last_code} - {1'b0, step_next};
                 gallop_next = gallop_next
-                           && gallop_trial > {2'b0, low_next} && gallop_trial < {1'b0, high_next};
+                           && gallop_trial > {2'b0, gallop_low} && gallop_trial < {1'b0, gallop_high};
                 finish = !gallop_next && middle[7:0] == low_next;
                 target = gallop_next ? gallop_trial[7:0] : middle[7:0];
             end

@@ -1,6 +1,6 @@
 # LEAPS
 
-LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply (1.1 to 1.3 V, -20 to 85 C), which is also the reference. The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the search. The events between the switch, its pump and the bottom-plate switches are self-timed by level senses, so no corner can reorder them. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD, a fixed charge on TOP centres its in-place offset and a 5-bit capacitive trim on TOP cancels the rest, and SystemVerilog logic on a switched supply runs the search. A power-down pin puts the macro to sleep with a defined wake-up.
+LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply (1.1 to 1.3 V, -20 to 85 C), which is also the reference. The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the search. The events between the switch, its pump and the bottom-plate switches are self-timed by level senses, so no corner can reorder them. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD, a fixed charge on TOP centres its in-place offset and a 5-bit capacitive trim on TOP cancels the rest, and SystemVerilog logic on a switched supply runs the search. A power-down pin puts the macro to sleep with a defined wake-up. MODE pins and a small register file select, for each conversion, a full 8-bit search, a reduced resolution, a threshold, bins with arbitrary edges or a search that starts from the last code, each of which ends after its last decision.
 
 ## Results
 
@@ -52,11 +52,12 @@ The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.are
 | Fault | Slip | Caught by |
 |---|---|---|
 | msb_short, msb_short_model | MSB group one unit short in cdac | cdac_weight, and model_dnl on the model |
-| cb_tenth_stress | refsw's Cb drawn at a tenth | device_stress: the gate shifter's fight takes the same charge from a tenth of the well's capacitance, so the well undershoots VDD when it is let down after a search and forward-biases M1's and M2's VDD-side junctions (0.55 V at tt and 1.3 V, 14 ns after SAMPLE falls) |
+| cb_tenth_stress | refsw's Cb drawn at a tenth | mode_stress: the gate shifter's fight takes the same charge from a tenth of the well's capacitance, so the well undershoots VDD when it is let down after a search and forward-biases M1's and M2's VDD-side junctions. The stress_modes bench lets the well down after four short searches, and its margin fell to -0.255 V at tt (0.55 V of forward bias was seen on device_stress's longer decks) |
 | cb_tenth | the same patch | missed by top_plate_leakage: the held well still stands above TOP at 1.5 VDD (0.29 V over it at ff_hot and 1.3 V, 0.026 LSB), so no charge leaves TOP. It stays in signoff/pending as a listed miss |
 | shield_tie | shield tie removed in the cdac layout | LVS of cdac |
 | comparator_int_detour | int_p routed the long way round in the comparator layout | comparator_offset |
-| sar_reset | reset removed from one SAR register bit | logic_reset |
+| sar_reset | reset removed from one bit of the trial code register | logic_reset |
+| threshold_first | a threshold conversion tries the threshold first and ends after that one decision | logic_bench: the trial sequence, the trials' distance from VIN and TOP's range |
 
 ## Logic flow
 
