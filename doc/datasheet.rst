@@ -1,7 +1,7 @@
 LEAPS 8-bit SAR ADC macro
 =========================
 
-LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply, which is also the conversion reference, and takes twelve cycles of a 1.2 MHz clock for each conversion. It draws 27.4 pJ a conversion at the typical corner and 1.2 V, and 68 nA while powered down at the fast corner, 1.3 V and 85 C.
+LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply, which is also the conversion reference, and takes twelve cycles of a 1.2 MHz clock for each conversion. A full search draws FULL_PJ pJ at the typical corner and 1.2 V, and the macro draws SLEEP_NA nA while powered down at the fast corner, 1.3 V and 85 C. MODE pins and a register file also select a reduced resolution, a threshold, bins or a search from the last code, each of which ends after its last decision.
 
 The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch (refsw) holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the binary search. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD. A 5-bit capacitive trim on TOP, set from pins, cancels the comparator's offset in steps of at most 3 mV. The control logic runs on a supply (VDDL) that is switched off in power-down.
 
@@ -64,7 +64,7 @@ Pins
      - level; a conversion begins at the first rising CLK edge with START and READY high and no conversion running
    * - MODE[2:0]
      - input
-     - search mode of the next conversion, read at rise 1 (see Search modes)
+     - search mode, taken at the edge that starts a conversion (see Search modes)
    * - CFG_WE
      - input
      - register file write enable, taken at a rising CLK edge while no conversion runs
@@ -100,7 +100,7 @@ The code is floor(256 VIN / VDD), so the transitions fall at whole LSBs of VDD/2
 Conversion sequence
 -------------------
 
-One conversion takes twelve rising CLK edges (10 us at 1.2 MHz). START held high gives back-to-back conversions at 100 kS/s.
+A full search takes twelve rising CLK edges (10 us at 1.2 MHz), and START held high gives back-to-back conversions at 100 kS/s. The shorter searches of the other modes end earlier (see Search modes).
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ One conversion takes twelve rising CLK edges (10 us at 1.2 MHz). START held high
 Search modes
 ------------
 
-MODE[2:0] selects the search of each conversion. The logic reads it at rise 1, so MODE must be valid from the edge that starts the conversion until rise 1. Every mode samples VIN as the full search does and decides the MSB first, at the trial code 1000_0000. After that it tries only levels strictly inside the interval of codes that its decisions leave (the bracket), which lies in VIN's half of the range. TOP is VDD plus the trial level less VIN, so it stays between 0.5 and 1.5 VDD in every mode, as the boosted reference switch requires. No register content can make the logic try a level outside the bracket.
+MODE[2:0] selects the search of each conversion. The mode register follows MODE at every rising edge at which no conversion runs, so it holds the value present at the edge that starts the conversion, and MODE needs the same setup and hold as START there. Every mode samples VIN as the full search does and decides the MSB first, at the trial code 1000_0000. After that it tries only levels strictly inside the interval of codes that its decisions leave (the bracket), which lies in VIN's half of the range. TOP is VDD plus the trial level less VIN, so it stays between 0.5 and 1.5 VDD in every mode, as the boosted reference switch requires. No register content can make the logic try a level outside the bracket.
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +298,12 @@ Timing
    * - DOUT valid
      - from DONE rising until the next DONE
      - logic bench
+   * - MODE setup before the edge that starts a conversion, and hold after it
+     - as START
+     - logic bench; flow (MODE's input delay)
+   * - CFG_WE, CFG_ADDR and CFG_DATA setup before a rising CLK edge, and hold after it
+     - as START
+     - logic bench; flow (the write port's input delays)
    * - PD width
      - at least 1 us
      - powerdown
@@ -570,29 +576,67 @@ Energy and sleep current by block
 
 The top level is leaps_core, with one supply port a block (VDD_REFERENCE for refsw with its pump and the comparator's reference input, VDD_SWITCH for bpswitch, VDD_COMPARATOR, and VDD_POWER for pwrsw, whose header supplies the logic on VDDL), and leaps_adc, which ties them all to the VDD pin. The energy and powerdown benches instantiate the core and feed each port from VDD through a 0 V bench source, so they split the figure at VDD by block within the same transient. Each bench fails rather than print its figures if the shares do not add up to the total within 2%. The reference share includes the charge that M1 passes from VDD to TOP.
 
-The figures below come from the energy and powerdown benches in the clean-clone ``.ci/run`` of revision b904ceb, on the macro with every analog block extracted (capacitance only). Energy is that of one conversion at tt (1.2 V, 27 C) with VIN at 0.4 VDD and TRIM at 16, with the logic as its sg13g2 cell netlist.
+Energy comes from one bench (benches/energy.py) in two parts. A transient of the whole macro at tt (1.2 V, 27 C), with every analog block extracted (capacitance only) and the logic as its RTL under d_cosim with its kit-cell output buffers on VDDL, runs five conversions back to back with START held high and TRIM at 16, and gives the charge of each supply port in each conversion's window, from the edge that starts it to the edge that starts the next. The logic core (every cell but the 21 output buffers) now has about 1,080 cells and 130 flip-flops, and its cell netlist would cost one to two CPU-hours a conversion in ngspice. Its energy in the same windows therefore comes from OpenSTA's report_power with the typical Liberty and the switching activity of a zero-delay Icarus simulation of the synthesised netlist, driven with the same inputs and decisions. OpenSTA adds a pin's default internal-power group on top of its conditional groups, which counted a flip-flop's clock energy more than twice, so the bench reads a copy of the Liberty in which each default group covers only the states that the others leave. The method was checked against the cell netlist in ngspice (``make energy-cells``, outside CI) on an earlier netlist of the search-mode logic, 891 cells and 136 flip-flops, for one full conversion at 0.4 VDD: 56.56 pJ against 57.83 pJ, the logic's share 2% low. On the logic before the search modes it read 13% high (28.91 against 25.54 pJ), and it counts no glitch power. The energy row is thus transistors for the analog blocks, the output buffers and pwrsw, and a Liberty estimate of the logic core checked against transistors to a few percent.
 
-.. list-table:: Energy per conversion by supply port, energy bench, tt, revision b904ceb
+.. list-table:: Energy per conversion by mode and supply port, energy bench, tt (pJ), ENERGY_RUN
    :header-rows: 1
 
-   * - Port and blocks
-     - Energy (pJ)
-     - Share
-   * - VDD_REFERENCE: refsw with its pump, the comparator's reference input
+   * - Conversion
+     - Decisions, cycles
+     - VDD_REFERENCE
+     - VDD_SWITCH
+     - VDD_COMPARATOR
+     - VDD_POWER (pwrsw, output buffers)
+     - logic core (OpenSTA)
+     - Total
+     - Of the full search
+   * - full search, code 150
+     - 8, 12
+     - 0.25
+     - 5.96
+     - 2.27
+     - 5.77
+     - 27.43
+     - 41.68
+     - 1
+   * - from the last code, unchanged at 150
+     - 3, 7
+     - 1.66
+     - 3.20
+     - 0.83
+     - 3.16
+     - 20.39
+     - 29.25
+     - 0.70
+   * - threshold 64, code 40
+     - 2, 6
+     - 3.09
+     - 5.02
+     - 0.50
+     - 2.57
+     - 16.78
+     - 27.96
      - 0.67
-     - 2.6%
-   * - VDD_SWITCH: bpswitch, with the array's switching
-     - 6.42
-     - 25.1%
-   * - VDD_COMPARATOR
-     - 2.20
-     - 8.6%
-   * - VDD_POWER: logic on VDDL, with pwrsw
-     - 16.26
-     - 63.6%
-   * - total at VDD (energy row)
-     - 25.54
-     - 100%
+   * - 4 bits, code 153
+     - 4, 8
+     - 0.30
+     - 5.24
+     - 1.15
+     - 3.67
+     - 17.57
+     - 27.92
+     - 0.67
+   * - bins at 64, 96 and 192, code 80
+     - 3, 7
+     - 2.43
+     - 5.62
+     - 0.89
+     - 3.05
+     - 22.54
+     - 34.51
+     - 0.83
+
+The full search meets the specification's 50 pJ. The three shorter conversions that the project rows hold to half of the full search's energy cost two thirds of it, and stay in signoff/pending. A conversion carries a fixed part (tracking, sampling, the pump, the DONE cycle and the logic's four cycles outside the search) besides its decisions, and the logic core, which is clocked in every cycle of a conversion, takes two thirds of every figure. A 4-bit conversion makes the full search's first four decisions, which move the most charge, so it cannot cost half of the full search with this sequence, and a threshold conversion would reach half only with no fixed part at all. The reference share of a conversion includes the charge that M1 passes while the plates track from where the conversion before it left them, so it depends on the order of the conversions (up to about 1.2 pJ).
 
 Most of bpswitch's energy charges the array. An ideal charge-sharing estimate over the same search, from the capacitances of the extracted cdac in that run (``scripts/array_energy.py`` on the run's cells.spice, trim plates from code 21 to 16), gives 1.84 pJ for the MIM capacitors and TOP alone, 2.39 pJ with the bottom plates' capacitance to ground, and 5.15 pJ with the coupling between the groups' bottom plates, of which b7 to b8 (309 fF) is the largest. For comparison, the array's 1.83 pF on TOP times VDD squared is 2.6 pJ. The rest of VDD_SWITCH, about 1.3 pJ by difference, goes to the gates of the transmission gates, the drivers' predrivers and enables, and the sequencing and trim-select gates with their drawn wiring (550 fF extracted), which were not measured apart. Drawing bpswitch, the comparator and pwrsw added 2.3 pJ to the 23.26 pJ of revision 6e4691b: 0.68 pJ on VDD_SWITCH, 0.78 pJ on VDD_COMPARATOR, whose integration and latch nodes carry 13.5 and 18.5 fF of wiring each, and 0.81 pJ on VDD_POWER. The self-timed sequence took out the rhigh and MOS-capacitor timing chains, whose slow edges made their inverters conduct from rail to rail, and with them about 4 pJ of bpswitch's 9.75 pJ at revision f392e3d.
 
@@ -717,12 +761,13 @@ Integration
 - TRIM[4:0] is static. Tie it, or drive it from a register that does not change during a conversion.
 - Keep PD high while VDD ramps up, and for at least 1 us each time. Wait 2 us after PD falls, or for READY, before START.
 - DOUT is valid from DONE to the next DONE, and reads 0 after every power-down.
+- The register file is cleared by PD. Write it after READY and before the first conversion that needs it.
 - All five analog blocks are drawn and extracted, each in a GDS of its own. sar_ctrl has been taken through the stock OpenROAD flow on its own. The macro is not yet assembled, so the wiring between the blocks and the macro's area are estimates.
 
 Verification
 ------------
 
-Every row is judged by ``signoff run signoff/leaps.toml`` on the whole macro with all five analog blocks extracted from their layouts (capacitance only) and estimated wires between the blocks (ip/leaps_adc.spice). The logic runs as its RTL under ngspice's d_cosim with kit-cell output buffers, except in the energy bench, which runs its sg13g2 cell netlist. Each drawn block has a configuration of its own (signoff/cdac.toml, refsw.toml, comparator.toml, bpswitch.toml and pwrsw.toml) with DRC, LVS and a row on the extracted block. Each block is drawn by its own klayout.db script under layout/, and scripts/check_rules.py measures LU.b and the wide-metal spacing rules on every drawn cell.
+Every row is judged by ``signoff run signoff/leaps.toml`` on the whole macro with all five analog blocks extracted from their layouts (capacitance only) and estimated wires between the blocks (ip/leaps_adc.spice). The logic runs as its RTL under ngspice's d_cosim with kit-cell output buffers, and the energy bench adds the logic core's energy from OpenSTA with the activity of its synthesised netlist (Energy and sleep current by block). Each drawn block has a configuration of its own (signoff/cdac.toml, refsw.toml, comparator.toml, bpswitch.toml and pwrsw.toml) with DRC, LVS and a row on the extracted block. Each block is drawn by its own klayout.db script under layout/, and scripts/check_rules.py measures LU.b and the wide-metal spacing rules on every drawn cell.
 
 The real-number model (model/leaps_frontend.sv) holds each group's capacitance and the parasitic on TOP, the comparator's in-place offset and its noise sigma, and the trim groups, and computes TOP's charge balance at each trial. It drives the same rtl/sar_ctrl.sv that is synthesised, under Icarus. Its parameters come from block runs that each bench makes at its own corner and sample: the cdac deck for the capacitances, in-place decisions for the offset, and a .noise estimate of the comparator's input pair for the noise. ngspice's devices are silent in a transient, so every noise figure of the model rests on that estimate.
 

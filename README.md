@@ -6,7 +6,7 @@ LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-
 
 The datasheet (doc/datasheet.rst) is the reference for integration: pins, the conversion and power-down sequences and their timing, every row at every corner with its source, ratings, area and the main curves (doc/plots, drawn by `make plots` from named runs).
 
-Every row of the specification and every project row is met at all four locked corners. The figures come from ngspice 45 with the kit's models on the whole macro, with all five analog blocks (cdac, refsw, comparator, bpswitch, pwrsw) extracted from their drawn layouts (capacitance only) and the wires between the blocks estimated, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its sg13g2 cell netlist in the energy bench and as its RTL under d_cosim, with kit-cell output buffers on VDDL, in the other whole-macro benches, since the cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst). Each drawn block also has a configuration of its own, with DRC, LVS and one row on the extracted block alone.
+Every row of the specification and every project row is met at all four locked corners. The figures come from ngspice 45 with the kit's models on the whole macro, with all five analog blocks (cdac, refsw, comparator, bpswitch, pwrsw) extracted from their drawn layouts (capacitance only) and the wires between the blocks estimated, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its RTL under d_cosim, with kit-cell output buffers on VDDL, in every whole-macro bench, since its cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst) and, with the search modes, would cost one to two CPU-hours a conversion. The energy bench adds the logic core's energy from OpenSTA with the switching activity of the synthesised netlist, a method checked once against the cell netlist in ngspice (`make energy-cells`). Each drawn block also has a configuration of its own, with DRC, LVS and one row on the extracted block alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_bcs |
 |---|---|---|---|---|---|
