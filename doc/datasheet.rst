@@ -1,7 +1,7 @@
 LEAPS 8-bit SAR ADC macro
 =========================
 
-LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply, which is also the conversion reference, and takes twelve cycles of a 1.2 MHz clock for each conversion. A full search draws FULL_PJ pJ at the typical corner and 1.2 V, and the macro draws SLEEP_NA nA while powered down at the fast corner, 1.3 V and 85 C. MODE pins and a register file also select a reduced resolution, a threshold, bins or a search from the last code, each of which ends after its last decision.
+LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-on sensor chips on IHP SG13G2. It converts a rail-to-rail input against its own supply, which is also the conversion reference, and takes twelve cycles of a 1.2 MHz clock for each conversion. A full search draws 41.7 pJ at the typical corner and 1.2 V, and the macro draws 60 nA while powered down at the fast corner, 1.3 V and 85 C. MODE pins and a register file also select a reduced resolution, a threshold, bins or a search from the last code, each of which ends after its last decision.
 
 The input is sampled on the bottom plates of a 256-unit cap_cmim array while a boosted sg13_hv pMOS switch (refsw) holds the top plate (TOP) at VDD. A single-cycle charge pump lifts the switch's gate and n-well to about 2 VDD, so the switch stays off while TOP swings between 0.5 and 1.5 VDD during the binary search. A StrongARM comparator with an sg13_hv input pair decides TOP against VDD. A 5-bit capacitive trim on TOP, set from pins, cancels the comparator's offset in steps of at most 3 mV. The control logic runs on a supply (VDDL) that is switched off in power-down.
 
@@ -324,7 +324,7 @@ PD falling turns the header on. The reset hold releases the logic reset once VDD
 Offset trim
 -----------
 
-TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units). They hold code 21 while the transmission gates are on and move to TRIM[4:0] with the first trial code, so the plates t2 and t0 (2.5 units) leave VDD at every conversion whatever the code. That fixed charge centres the systematic in-place offset, and code 16 is the middle of the range. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Over 20 mismatch samples the codes found were 13 to 20 at ss_cold and 11 to 19 at ff_hot, and the residual after trim was at most 0.26 LSB.
+TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units). They hold code 21 while the transmission gates are on and move to TRIM[4:0] with the first trial code, so the plates t2 and t0 (2.5 units) leave VDD at every conversion whatever the code. That fixed charge centres the systematic in-place offset, and code 16 is the middle of the range. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Over 20 mismatch samples the codes found were 14 to 22 at ss_cold and 13 to 21 at ff_hot, and the residual after trim was at most 0.28 LSB (clean-clone ``.ci/run`` of revision eedc6a9).
 
 The systematic offset has three parts, measured at TOP by the offset_parts deck (``signoff sim signoff/leaps.toml offset_parts`` at each corner on revision b904ceb, with every analog block extracted, VIN at VDD/2 with the trim pins at the sampling code, so no plate charge reaches TOP). M1's turn-off leaves a pedestal, the well and M1's gate couple onto TOP as they are boosted, and the comparator's kickback pulls TOP down during integration.
 
@@ -352,12 +352,12 @@ The systematic offset has three parts, measured at TOP by the offset_parts deck 
      - -1.79
      - -1.00
 
-The centring charge takes 2.5 LSB off at every corner. What is left at code 16 on the nominal sample is -0.03 LSB at tt, ff_hot and ss_bcs and -0.41 LSB at ss_cold (convert, clean-clone ``.ci/run`` of revision b904ceb), within the project row offset_centred (at most 0.5 LSB at every corner). The spread comes mostly from the coupling term and from the MIM corner, since the pedestal and the coupling are MOS and junction charges while the centring charge and the LSB scale with the MIM capacitance. A code found at one supply and temperature can leave up to about 0.4 LSB of offset at the other end of the range, so where that matters the search is run again after a change of supply or temperature.
+The centring charge takes 2.5 LSB off at every corner. What is left at code 16 on the nominal sample is -0.03 LSB at tt and ss_bcs, -0.42 LSB at ss_cold and +0.44 LSB at ff_hot (convert, clean-clone ``.ci/run`` of revision eedc6a9), within the project row offset_centred (at most 0.5 LSB at every corner). At ff_hot it was -0.03 LSB before the change at the start of track (revision b904ceb), and that shift of 2.4 mV has not been taken apart. The spread comes mostly from the coupling term and from the MIM corner, since the pedestal and the coupling are MOS and junction charges while the centring charge and the LSB scale with the MIM capacitance. A code found at one supply and temperature can leave up to about 0.4 LSB of offset at the other end of the range, so where that matters the search is run again after a change of supply or temperature.
 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives), ff_hot (ff, 1.3 V, 85 C, bcs passives) and ss_bcs (ss, 1.1 V, -20 C, bcs passives). Every figure comes from ``signoff run`` in the clean-clone ``.ci/run`` of revision b904ceb, with no stall retry in any run, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst), before the self-timed sequence and the centring charge, and were not run again.
+The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives), ff_hot (ff, 1.3 V, 85 C, bcs passives) and ss_bcs (ss, 1.1 V, -20 C, bcs passives). Every figure comes from ``signoff run`` in the clean-clone ``.ci/run`` of revision eedc6a9, with no stall retry in any run, except the energy figures, which come from the energy bench run by hand on the landed logic (Energy and sleep current by block), and the logic's flow figures, from ``signoff sim`` of the flow on the landed logic, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst), before the self-timed sequence and the centring charge, and were not run again.
 
 In the source column, "macro" means transistors of the whole macro with all five analog blocks extracted from their layouts (capacitance only) and estimated wires between the blocks, and "model" means the real-number model fed by the same corner's extracted cdac, in-place trim search and comparator noise estimate.
 
@@ -382,29 +382,29 @@ In the source column, "macro" means transistors of the whole macro with all five
    * - model_agreement: largest code difference, model against transistors, same eight levels
      - at most 1 LSB
      - 0
-     - 0
+     - 1
      - 1
      - 0
      - model and macro
    * - offset_centred: in-place offset at trim code 16, nominal sample (project row)
      - at most 0.5 LSB
-     - 0.034
-     - 0.409
-     - 0.031
-     - 0.035
+     - 0.036
+     - 0.420
+     - 0.443
+     - 0.033
      - macro
    * - energy per conversion from VDD, input source excluded
      - at most 50 pJ
-     - 25.54 pJ
+     - 41.68 pJ (full search)
      -
      -
      -
-     - macro, logic as sg13g2 cells
+     - macro, logic core from OpenSTA
    * - sleep_current, PD high
      - at most 300 nA at ff_hot
-     - 2.117 nA (reported)
+     - 1.789 nA (reported)
      -
-     - 67.01 nA
+     - 60.27 nA
      -
      - macro
    * - wake_up: code error of a conversion started 2 us after PD falls
@@ -418,15 +418,15 @@ In the source column, "macro" means transistors of the whole macro with all five
      - at most 0.25 LSB
      -
      -
-     - 0.0350, 0.0360
+     - 0.0358, 0.0362
      -
      - macro
    * - device_stress: least margin to a rating at 1.3 V
      - at least 0 V
      - 0.068 V
+     - 0.053 V
      - 0.050 V
-     - 0.050 V
-     - 0.050 V
+     - 0.053 V
      - macro
    * - well over TOP while the drivers search, least, at 1.3 V (stress, reported)
      -
@@ -438,30 +438,30 @@ In the source column, "macro" means transistors of the whole macro with all five
    * - offset_trimmed: largest residual over 20 mismatch samples
      - at most 0.5 LSB
      -
-     - 0.256
-     - 0.251
+     - 0.259
+     - 0.284
      -
      - macro
    * - offset before trim over 20 samples: mean, sigma (range), reported
      -
      -
-     - -1.82, 4.60 mV (-9.19 to 6.98)
-     - 2.28, 5.79 mV (-7.97 to 12.10)
+     - -3.92, 4.88 mV (-13.76 to 3.63)
+     - -0.74, 5.05 mV (-11.70 to 6.51)
      -
      - macro
    * - trim code found over 20 samples, reported (nominal sample in parentheses)
      -
      - (16)
-     - 13 to 20 (17)
-     - 11 to 19 (16)
+     - 14 to 22 (17)
+     - 13 to 21 (15)
      - (16)
      - macro
    * - trim_step: largest offset step between adjacent trim codes
      - at most 3 mV
-     - 2.523 mV
-     - 2.296 mV
+     - 2.521 mV
+     - 2.295 mV
      - 2.756 mV
-     - 2.331 mV
+     - 2.332 mV
      - macro
    * - cdac_weight: largest search-group weight error (project row)
      - at most 0.25 LSB
@@ -493,12 +493,12 @@ In the source column, "macro" means transistors of the whole macro with all five
      - model
    * - sndr: 1.67 kHz at -0.5 dBFS, 10 000 samples, 20 mismatch samples (stretch)
      - at least 47 dB
-     - 49.01 to 49.32 dB
+     - 49.05 to 49.39 dB
      -
      -
      -
      - model
-   * - logic_bench: failed checks of the self-checking testbench (2,037 conversions, 239,291 checks)
+   * - logic_bench: failed checks of the self-checking testbench and the reset test (5,166 conversions in every mode, 755,978 checks)
      - 0
      - 0
      -
@@ -514,7 +514,7 @@ In the source column, "macro" means transistors of the whole macro with all five
      - Icarus, RTL
    * - logic_setup_slack and logic_hold_slack: worst of the slow and fast Liberty corners, 5% derate
      - at least 0 ns
-     - 18.71 ns, 0.115 ns
+     - 16.947 ns, 0.085 ns
      -
      -
      -
@@ -526,8 +526,29 @@ In the source column, "macro" means transistors of the whole macro with all five
      -
      -
      - routed sar_ctrl
+   * - mode_results: wrong results of the search modes on the whole macro, 24 conversions a corner (project row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - macro
+   * - mode_stress: least margin to a rating at 1.3 V over the modes' early ends and largest steps (project row)
+     - at least 0 V
+     - 0.068 V
+     - 0.053 V
+     - 0.088 V
+     - 0.053 V
+     - macro
+   * - energy_threshold, energy_resolution4, energy_last_unchanged: energy against the full search's (project rows, in signoff/pending)
+     - at most 0.5
+     - 0.671, 0.670, 0.702
+     -
+     -
+     -
+     - macro, logic core from OpenSTA
 
-Each drawn block has a row of its own, judged on the extracted block alone in its own configuration, where it is also DRC clean and matches its schematic in LVS. The figures come from the same ``.ci/run``.
+Each drawn block has a row of its own, judged on the extracted block alone in its own configuration, where it is also DRC clean and matches its schematic in LVS. The figures come from the same ``.ci/run``, except pwrsw_wake's, which come from ``signoff sim signoff/pwrsw.toml pwrsw_wake`` on the landed logic, its load.
 
 .. list-table::
    :header-rows: 1
@@ -556,17 +577,17 @@ Each drawn block has a row of its own, judged on the extracted block alone in it
      - signoff/comparator.toml
    * - track_settling: charge that a full-scale input step through 1 kOhm and 10 pF leaves on TOP at the sampling edge, bpswitch with cdac
      - at most 0.1 LSB
-     - 0.0070
-     - 0.0073
-     - 0.0101
-     - 0.0099
+     - 0.0136
+     - 0.0125
+     - 0.0150
+     - 0.0153
      - signoff/bpswitch.toml
    * - pwrsw_wake: VDDL within 1% of VDD and rst_n released after PD falls, the logic's cell netlist as load
      - at most 150 ns
-     - 59.3 ns
-     - 77.3 ns
-     - 44.3 ns
-     - 48.3 ns
+     - 70.9 ns
+     - 87.5 ns
+     - 57.6 ns
+     - 76.4 ns
      - signoff/pwrsw.toml
 
 The comparator_offset row is the drawing's own offset: on the nominal sample the schematic's offset is zero by symmetry (within the 0.016 mV step of the bench's bisection). The same bench reports 1.0 to 1.7 mV of hysteresis, the distance between the thresholds after a low and after a high decision, which comes from the SR latch on dec and was there on the schematic too (0.5 to 1.8 mV). pwrsw's decoupling is 800 um2 of thin gate oxide, 10.1 pF at tt and 9.8 to 10.4 pF over the corners (benches/pwrsw_decoupling.sp, run by hand), and its gate tunnelling draws 0.32 uA at tt and 2.8 uA at ff_hot while VDDL is up, which over the 10 us of a conversion at tt comes to about 3.8 pJ (that current times VDD and time, not a separate run).
@@ -578,7 +599,7 @@ The top level is leaps_core, with one supply port a block (VDD_REFERENCE for ref
 
 Energy comes from one bench (benches/energy.py) in two parts. A transient of the whole macro at tt (1.2 V, 27 C), with every analog block extracted (capacitance only) and the logic as its RTL under d_cosim with its kit-cell output buffers on VDDL, runs five conversions back to back with START held high and TRIM at 16, and gives the charge of each supply port in each conversion's window, from the edge that starts it to the edge that starts the next. The logic core (every cell but the 21 output buffers) now has about 1,080 cells and 130 flip-flops, and its cell netlist would cost one to two CPU-hours a conversion in ngspice. Its energy in the same windows therefore comes from OpenSTA's report_power with the typical Liberty and the switching activity of a zero-delay Icarus simulation of the synthesised netlist, driven with the same inputs and decisions. OpenSTA adds a pin's default internal-power group on top of its conditional groups, which counted a flip-flop's clock energy more than twice, so the bench reads a copy of the Liberty in which each default group covers only the states that the others leave. The method was checked against the cell netlist in ngspice (``make energy-cells``, outside CI) on an earlier netlist of the search-mode logic, 891 cells and 136 flip-flops, for one full conversion at 0.4 VDD: 56.56 pJ against 57.83 pJ, the logic's share 2% low. On the logic before the search modes it read 13% high (28.91 against 25.54 pJ), and it counts no glitch power. The energy row is thus transistors for the analog blocks, the output buffers and pwrsw, and a Liberty estimate of the logic core checked against transistors to a few percent.
 
-.. list-table:: Energy per conversion by mode and supply port, energy bench, tt (pJ), ENERGY_RUN
+.. list-table:: Energy per conversion by mode and supply port, energy bench run by hand at tt on the landed logic (pJ)
    :header-rows: 1
 
    * - Conversion
@@ -642,7 +663,7 @@ Most of bpswitch's energy charges the array. An ideal charge-sharing estimate ov
 
 Sleep current is the average over the 2 us before the second wake-up of the powerdown bench (``signoff sim signoff/leaps.toml powerdown --corner ff_hot`` and ``--corner tt``), with the logic as its RTL under d_cosim and its kit-cell output buffers on VDDL. A negative share is current that the block returned to VDD in that window.
 
-.. list-table:: Sleep current by supply port, powerdown bench, revision b904ceb
+.. list-table:: Sleep current by supply port, powerdown bench, revision eedc6a9
    :header-rows: 1
 
    * - Port and blocks
@@ -652,8 +673,8 @@ Sleep current is the average over the 2 us before the second wake-up of the powe
      - 0.202
      - -0.015
    * - VDD_SWITCH: bpswitch
-     - 61.397
-     - 1.993
+     - 54.658
+     - 1.666
    * - VDD_COMPARATOR
      - 3.839
      - 0.103
@@ -661,10 +682,10 @@ Sleep current is the average over the 2 us before the second wake-up of the powe
      - 1.570
      - 0.036
    * - total at VDD (sleep_current row)
-     - 67.008
-     - 2.117
+     - 60.269
+     - 1.789
 
-bpswitch, whose gates and drivers are LV devices that stay on VDD in sleep, draws 92% of the sleep current at ff_hot.
+bpswitch, whose gates and drivers are LV devices that stay on VDD in sleep, draws 91% of the sleep current at ff_hot. Its drivers' delay chain and idle gate fell away with the change at the start of track, which took 6.7 nA off the figure.
 
 Curves
 ------
@@ -715,7 +736,7 @@ Ratings
      - junction forward bias
      - 0.3 V
 
-The stress bench rates every MOS device of the flattened macro over three runs from power-up: a conversion at VIN = 0 and one at VDD, each with a full-scale VIN step 20 ns after the sampling edge and on through the next conversion's sampling edge, and a conversion with PD raised in cycle 3. The least margin to these ratings was 0.050 V at ss_cold, ff_hot and ss_bcs and 0.068 V at tt (clean-clone ``.ci/run`` of revision b904ceb), and doc/design_review.rst names the device that sets it at each corner.
+The stress bench rates every MOS device of the flattened macro over three runs from power-up: a conversion at VIN = 0 and one at VDD, each with a full-scale VIN step 20 ns after the sampling edge and on through the next conversion's sampling edge, and a conversion with PD raised in cycle 3. The least margin to these ratings was 0.050 V at ff_hot, 0.053 V at ss_cold and ss_bcs and 0.068 V at tt (clean-clone ``.ci/run`` of revision eedc6a9). A fourth run, the stress_modes bench, holds four conversions back to back: a 1-bit conversion at VIN = VDD that ends with TOP near 0.5 VDD, a bin conversion that tracks 0 from code 128, a threshold at 127 reached through 64 with VIN at 127.5 LSB, and a conversion that tracks VDD from code 127. Its least margin was 0.053 V at ss_cold and ss_bcs, 0.068 V at tt and 0.088 V at ff_hot.
 
 The kit's model cards give VDB_MAX and VSB_MAX of 1.6 V for sg13_hv devices. refsw's boosted n-well must exceed that by construction, because it sits near 2 VDD while TOP, the source and drain of M1, is as low as 0.5 VDD. These two quantities are held to 3.0 V instead, far below the 12 V well junction breakdown that the process specification gives (SG13G2 process specification, Section 2). No other device is given this exception.
 
@@ -738,19 +759,19 @@ Area
      - 6,559 um2
      - drawn
    * - bpswitch
-     - 2,984 um2
+     - 2,835 um2
      - drawn
    * - comparator
      - 1,047 um2
      - drawn
    * - sar_ctrl
-     - about 3,200 um2
-     - estimated: 2,212 um2 of cell area in Yosys's report against the kit's typical Liberty, placed at 70% density
+     - 44,108 um2
+     - routed core of the OpenROAD flow: 20,396 um2 of cells at 46% utilisation
    * - macro
-     - about 0.03 mm2
+     - about 0.08 mm2
      - estimated: the blocks and 20% for the wiring between them
 
-A drawn area is the cell's bounding box as signoff reports it (CELL.area_um2, clean-clone ``.ci/run`` of revision b904ceb). pwrsw is a strip of 168 by 39 um, because its straight 120 um rhigh and its 83 um decoupling device lie in one line. bpswitch sits under the array's lower edge, one column of 3.44 um a group at the array's pin pitch, and is 9.5 um wider than the array at its left end, where the shared gates are.
+A drawn area is the cell's bounding box as signoff reports it (CELL.area_um2, clean-clone ``.ci/run`` of revision eedc6a9), and the logic's is the core of ``signoff sim signoff/leaps.toml flow`` on the landed logic. The search modes made the logic the largest block. pwrsw is a strip of 168 by 39 um, because its straight 120 um rhigh and its 83 um decoupling device lie in one line. bpswitch sits under the array's lower edge, one column of 3.44 um a group at the array's pin pitch, and reaches 6.1 um beyond the array's left edge, where the shared gates are.
 
 Integration
 -----------

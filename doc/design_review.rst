@@ -221,6 +221,68 @@ energy rose by 2.3 pJ (to 25.54 pJ, within a tenth of its 26.7 pJ margin), on th
 
 Each drawn block has a configuration of its own with one row on the block alone: comparator_offset, the offset that the drawing adds, with a planted slip that routes int_p the long way round (comparator_int_detour, caught at every corner, 0.30 to 0.41 LSB), track_settling on bpswitch loaded by the extracted array, and pwrsw_wake. Three more failures met while drawing have notes: the track bench first read the plates in the middle of the TG edge (track-read-mid-edge.rst), the offset bench first started with the SR latch balanced (offset-bench-metastable-latch.rst), and the wake bench stalled at the reset release with 1 ns steps (wake-bench-stall.rst).
 
+Review of the search modes
+--------------------------
+
+The search modes changed the logic, its interface, the sequence's end and the energy bench, so the plan for them was reviewed as the first plan was, by a reviewer who had no part in it and was given the requirements and the plan. It worked the logic through every mode against the model in Icarus (all 65,536 pairs of last code and code, every threshold against every code), probed pwrsw's header with a stepped load, and read the other runs named below. Its cases are D1 to D9. Two failures met while building the modes came first and have notes of their own: a long trial step kicked a held plate past its rail (doc/failures/mode-step-kick.rst), and bottom plates left floating at the start of track were kicked past theirs (doc/failures/track-start-float.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Cover
+   * - D1
+     - high
+     - With one clock gate for every search register, the energy bench read 57.2 and 58.3 pJ for the full search against 50 pJ. The logic core took 44 to 46 pJ of it: 56 search flip-flops clocked at all 11 edges of a conversion, and the eight register-file gates clocked at every edge.
+     - Each group of search registers has its own gate and is clocked only at the edges where it can change (the trial group at rise 2 and at decisions, the step-out group only in mode 4, the result group at the last decision, the mode at idle edges), and the eight register-file gates sit behind one gate enabled by CFG_WE. The full search took 46.69 pJ with that gating (clean-clone ``.ci/run`` of revision eedc6a9), and 41.68 pJ once the bin and step-out comparators were also held still outside their modes (energy bench at tt by hand on the landed logic).
+     - energy, at tt
+   * - D2
+     - high
+     - The ratio rows missed: threshold 0.58 to 0.59, 4-bit 0.68 and last code unchanged 0.66 to 0.78 against 0.5. A conversion costs a fixed part (tracking, sampling, the pump, the DONE cycle and four overhead cycles of the logic) plus its decisions, and the early decisions cost at least as much as the late ones, so a 4-bit conversion that makes the full search's first four decisions costs more than half of it in any design.
+     - The gating of D1. With that gating the ratios were 0.585 (threshold), 0.665 (4 bits) and 0.691 (last code unchanged), and 0.671, 0.670 and 0.702 once the comparators were held still, which lowered the full search more than the short conversions. The three rows stay in signoff/pending with their best figures and the attempts below.
+     - energy_threshold, energy_resolution4, energy_last_unchanged (pending)
+   * - D3
+     - high
+     - CI: the modes bench took 926 to 998 CPU-s a corner, pwrsw_wake 343 against 18 CPU-s a corner with the larger logic as its load, and the flow 415 to 442 against 110, so .ci/run would have needed about 259 CPU-minutes against 200.
+     - The energy bench runs the RTL with an OpenSTA estimate of the logic core (211 against 913 CPU-s), pwrsw_wake uses KLU (255 against 337 CPU-s at ss_cold, same figure), cb_tenth_stress aims at the short stress_modes bench, and the mode and register pins are driven through 1 kOhm rather than kit buffers. The clean-clone ``.ci/run`` of revision eedc6a9 still took 38 minutes and 239 CPU-minutes, over both limits, so this finding stays open (README, open items).
+     - /usr/bin/time of .ci/run, CPU table
+   * - D4
+     - medium
+     - The logic core's energy is an estimate from Liberty power with zero-delay activity, with no glitch power. On the old logic the same method gave 13.90 pJ against 10.53 pJ from transistors, 32% high.
+     - The row is stated as transistors with the logic core from OpenSTA (datasheet). The cell-netlist check ran once, on an earlier netlist of the search-mode logic (891 cells, 136 flip-flops), one full conversion at 0.4 VDD: 56.56 pJ by the method against 57.83 pJ from ngspice. OpenSTA had counted the kit Liberty's default internal-power groups on top of the conditional ones (79.19 pJ there), and the bench now reads a corrected copy of the Liberty. On the logic before the search modes the corrected method reads 13% high (28.91 against 25.54 pJ).
+     - energy at tt; make energy-cells outside CI
+   * - D5
+     - medium
+     - About 1.7 pC a clock edge from the first-cut logic against the 0.54 pC that sized VDDL's 10 pF: a stepped load on pwrsw's header dipped VDDL by 13.5% at ss_cold and 9.3% at ff_hot against the 5% design limit, and no CI bench clocks the cell netlist on VDDL.
+     - The gating of D1 cuts the charge a decision edge. The dip was not measured again, and leak-free decoupling (MIM) is not drawn. It stays an open item.
+     - none yet (README, open items)
+   * - D6
+     - medium
+     - A search from the last code took a full 8 decisions with an unchanged input at code 0 or 128, because the last code was never strictly inside the bracket. Code 0 is a sensor's resting level.
+     - A flag marks the last code as used, and PD clears it with the code (128). A last code at the bracket's low end counts as decided, so the search steps up from it at once: 2 decisions for an unchanged input at 0 or 128.
+     - logic bench (random last codes and inputs against the model's rules, and PD in every cycle of a long search)
+   * - D7
+     - medium
+     - The energy rows are judged at one input each. The step limit adds a decision for 126 of the 256 thresholds, and an unchanged last code takes 4 decisions at 124 of the codes.
+     - The datasheet gives each mode's decisions against its input. The rows keep their inputs (a threshold of 64 at code 40, an unchanged last code of 150), and their figures say so.
+     - energy
+   * - D8
+     - low
+     - A start from the last code takes up to 15 decisions (19 cycles, 15.8 us), more than a full search for steps above about 4 LSB.
+     - The search is the one required. The datasheet gives the worst case and the decisions against the step.
+     - logic bench (15-decision cases), modes (the -40 LSB step)
+   * - D9
+     - low
+     - MODE was taken at rise 1, not at START.
+     - The mode register follows MODE at every edge at which no conversion runs, so it holds the value at the edge that starts the conversion, with no path from START.
+     - logic bench (MODE changed between conversions)
+
+Checks that held: the RTL and the model agreed on 131,072 back-to-back conversions in Icarus; the longest search fits the sequencer's 17 cycles; every trial after the MSB lay strictly inside its bracket; PD at 40 points of a 19-cycle conversion cleared the outputs and registers and gave a full search next; the longest hold of TOP (16 cycles) leaks 0.064 LSB by the leak bench's figure; the well is let down inside the DONE cycle.
+
 Comparator noise
 ----------------
 
@@ -255,9 +317,9 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-With all five analog blocks extracted, the clean-clone ``.ci/run`` of revision 7f8c8ec took 24 minutes of wall time and 169 CPU-minutes on 8 cores (/usr/bin/time), alone on the machine: its leaps spec phase took 20.0 minutes and its faults 4.0. An earlier clean-clone run of the same revision, also alone, took 33 minutes and 228 CPU-minutes and wrote the same values.csv for all six configurations, and the runs of b904ceb and a235d01, whose values are the same again, took 27 and 25 minutes and 190 and 177 CPU-minutes. The same work thus costs up to a third more CPU on a slow run of this machine, and the limits of 30 minutes and 200 CPU-minutes hold only on runs at its usual speed. The blocks' own configurations run at low priority beside leaps, so they add CPU time but no wall time. Extraction made a whole conversion under d_cosim about a fifth slower (82.6 against 100.5 CPU-s for the same deck, run side by side), and a front-end decision no slower. The stress bench runs its three decks side by side, which costs about a tenth more CPU and halves its wall time, and with it the faults phase, where cb_tenth_stress reruns it at four corners two at a time. On 2 cores the same CPU time takes at least 85 minutes, and 114 on a slow run.
+With the search modes, the clean-clone ``.ci/run`` of revision eedc6a9 took 38 minutes of wall time and 239 CPU-minutes on 8 cores (/usr/bin/time, 14,244 s user and 114 s system), over the 30 minutes and 200 CPU-minutes that the project keeps to. Its leaps spec phase took 28.4 minutes and its faults 5.7. Before the search modes, revision 7f8c8ec took 24 minutes and 169 CPU-minutes. The modes bench (about 840 CPU-s a corner alone), the larger logic as pwrsw_wake's load (about 255 CPU-s a corner with KLU, against 18 before) and the stress_modes bench account for most of the rise, and the energy bench fell from 913 to about 200 CPU-s. The blocks' own configurations run at low priority beside leaps, so they add CPU time but little wall time. On 2 cores the same CPU time takes at least 120 minutes, CI's whole allowance.
 
-One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the clean-clone ``.ci/run`` of revision 7f8c8ec that took 24 minutes (from the folder's command file to its log), and the run counts are those of that CI run. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
+One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of that ``.ci/run`` (from the folder's deck to its log), summed over its runs. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 
 .. list-table::
    :header-rows: 1
@@ -266,37 +328,40 @@ One thread per ngspice run, on this machine (8 cores). The bench rows are the wa
      - Seconds, all runs
      - Longest run
    * - convert (4 corners, trim search, eight conversions and the model)
-     - 2,439
-     - 636 s
+     - 8,703
+     - 390 s
+   * - modes (4 corners, trim search and three transients side by side)
+     - 5,562
+     - 486 s
    * - offset (40 mismatch samples, ss_cold and ff_hot)
-     - 2,311
-     - 88 s
-   * - powerdown (4 corners, trim search and the 10 ns run with the RTL)
-     - 1,507
-     - 462 s
+     - 2,283
+     - 12 s
+   * - powerdown (4 corners, trim search and the run with the RTL)
+     - 1,892
+     - 496 s
    * - sndr (20 mismatch samples at tt, trim search, cdac deck, noise estimate and 10,000 conversions of the model)
-     - 1,264
-     - 83 s
-   * - energy (tt, 1 ns step, kit-cell logic)
-     - 913
-     - 913 s
+     - 1,118
+     - 8 s
    * - stress (4 corners at 1.3 V, three decks side by side in each)
-     - 368
-     - 97 s
-   * - flow (OpenROAD on 2 cores, once)
-     - 110
-     - 110 s
-   * - leak, trim, cdac, linearity, logic
-     - 200
-     - 38 s
-   * - faults of leaps (cb_tenth_stress at 4 corners, cb_tenth, msb_short, msb_short_model, sar_reset), the phase's wall time
-     - 240
-     - 239 s
-   * - the blocks' own configurations (DRC, LVS, extraction, their rows and faults), at low priority beside leaps
-     - 3,391
-     - 447 s (bpswitch's back-end DRC, and its track bench at one corner)
+     - 922
+     - 100 s
+   * - stress_modes (4 corners at 1.3 V, one deck)
+     - 739
+     - 199 s
+   * - energy (tt, the RTL and OpenSTA)
+     - 533
+     - 533 s
+   * - leak, trim, cdac, linearity
+     - 172
+     - 25 s
+   * - faults of leaps (cb_tenth_stress at 4 corners on stress_modes, cb_tenth, msb_short, msb_short_model, sar_reset, threshold_first), the phase's wall time
+     - 344
+     - 
+   * - the blocks' own configurations (DRC, LVS, extraction, their rows and faults), at low priority beside leaps, phases' wall times
+     - 3,043
+     - 746 s (bpswitch's rows: its track bench at four corners)
    * - whole ``.ci/run`` (tests, layout, rules, six configurations with their faults), /usr/bin/time
-     - 10,129 (169 CPU-minutes)
-     - 24 min 9 s of wall time
+     - 14,358 (239 CPU-minutes)
+     - 38 min 8 s of wall time
 
 No run needed a stall retry. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.

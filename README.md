@@ -6,32 +6,37 @@ LEAPS is an 8-bit, 100 kS/s charge-redistribution SAR ADC hard macro for always-
 
 The datasheet (doc/datasheet.rst) is the reference for integration: pins, the conversion and power-down sequences and their timing, every row at every corner with its source, ratings, area and the main curves (doc/plots, drawn by `make plots` from named runs).
 
-Every row of the specification and every project row is met at all four locked corners. The figures come from ngspice 45 with the kit's models on the whole macro, with all five analog blocks (cdac, refsw, comparator, bpswitch, pwrsw) extracted from their drawn layouts (capacitance only) and the wires between the blocks estimated, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its RTL under d_cosim, with kit-cell output buffers on VDDL, in every whole-macro bench, since its cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst) and, with the search modes, would cost one to two CPU-hours a conversion. The energy bench adds the logic core's energy from OpenSTA with the switching activity of the synthesised netlist, a method checked once against the cell netlist in ngspice (`make energy-cells`). Each drawn block also has a configuration of its own, with DRC, LVS and one row on the extracted block alone.
+Every row of the specification is met at all four locked corners, and so is every project row except the three energy ratios of the search modes, which stand in signoff/pending. The figures come from ngspice 45 with the kit's models on the whole macro, with all five analog blocks (cdac, refsw, comparator, bpswitch, pwrsw) extracted from their drawn layouts (capacitance only) and the wires between the blocks estimated, from the real-number model fed by the same corner's blocks, and from the logic's Icarus testbenches and its routed run through the OpenROAD flow. The logic runs as its RTL under d_cosim, with kit-cell output buffers on VDDL, in every whole-macro bench, since its cell netlist stops ngspice at clock and supply edges (doc/failures/wake-stalls.rst) and, with the search modes, would cost one to two CPU-hours a conversion. The energy bench adds the logic core's energy from OpenSTA with the switching activity of the synthesised netlist, a method checked once against the cell netlist in ngspice (`make energy-cells`). Each drawn block also has a configuration of its own, with DRC, LVS and one row on the extracted block alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_bcs |
 |---|---|---|---|---|---|
 | conversion, eight levels after trim | at most 1 LSB | 0.0571 | 0.0571 | 0.1886 | 0.0571 |
-| model_agreement | at most 1 LSB | 0 | 0 | 1 | 0 |
-| energy per conversion | at most 50 pJ | 25.54 pJ | | | |
-| sleep_current | at most 300 nA at ff_hot | 2.117 nA (reported) | | 67.01 nA | |
+| model_agreement | at most 1 LSB | 0 | 1 | 1 | 0 |
+| energy per conversion, full search | at most 50 pJ | 41.68 pJ | | | |
+| sleep_current | at most 300 nA at ff_hot | 1.789 nA (reported) | | 60.27 nA | |
 | wake_up | at most 1 LSB | 0 | 0 | 0 | 0 |
-| top_plate_leakage, 1.1 and 1.3 V | at most 0.25 LSB | | | 0.0350, 0.0360 | |
-| device_stress at 1.3 V | at least 0 V | 0.068 V | 0.050 V | 0.050 V | 0.050 V |
-| offset_trimmed, 20 samples | at most 0.5 LSB | | 0.256 | 0.251 | |
-| trim_step | at most 3 mV | 2.523 mV | 2.296 mV | 2.756 mV | 2.331 mV |
-| sndr on the model, 20 samples (stretch) | at least 47 dB | 49.01 dB | | | |
+| top_plate_leakage, 1.1 and 1.3 V | at most 0.25 LSB | | | 0.0358, 0.0362 | |
+| device_stress at 1.3 V | at least 0 V | 0.068 V | 0.053 V | 0.050 V | 0.053 V |
+| offset_trimmed, 20 samples | at most 0.5 LSB | | 0.259 | 0.284 | |
+| trim_step | at most 3 mV | 2.521 mV | 2.295 mV | 2.756 mV | 2.332 mV |
+| sndr on the model, 20 samples (stretch) | at least 47 dB | 49.05 dB | | | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | |
-| logic setup and hold slack, routed | at least 0 ns | 18.71 ns, 0.115 ns | | | |
+| logic setup and hold slack, routed | at least 0 ns | 16.947 ns, 0.085 ns | | | |
 | logic_route | 0 | 0 | | | |
-| offset_centred (project row) | at most 0.5 LSB | 0.034 | 0.409 | 0.031 | 0.035 |
+| mode_results, wrong results of the search modes (project row) | 0 | 0 | 0 | 0 | 0 |
+| mode_stress, the modes' early ends and largest steps at 1.3 V (project row) | at least 0 V | 0.068 V | 0.053 V | 0.088 V | 0.053 V |
+| energy_threshold, of the full search's energy (project row, pending) | at most 0.5 | 0.671 (best 0.585) | | | |
+| energy_resolution4, 4 bits (project row, pending) | at most 0.5 | 0.670 (best 0.665) | | | |
+| energy_last_unchanged (project row, pending) | at most 0.5 | 0.702 (best 0.691) | | | |
+| offset_centred (project row) | at most 0.5 LSB | 0.036 | 0.420 | 0.443 | 0.033 |
 | cdac_weight (project row) | at most 0.25 LSB | 0.0632 | 0.0701 | 0.0830 | 0.0784 |
 | model_dnl, model_inl (project rows) | at most 0.5 LSB | 0.094, 0.103 | 0.125, 0.120 | 0.141, 0.126 | 0.125, 0.135 |
 | refsw_leakage, refsw alone, 1.1 and 1.3 V (project row) | at most 0.25 LSB | | | 0.0028, 0.0027 | |
 | comparator_offset, comparator alone (project row) | at most 0.1 LSB | 0.050 | 0.062 | 0.038 | 0.062 |
-| track_settling, bpswitch with cdac (project row) | at most 0.1 LSB | 0.0070 | 0.0073 | 0.0101 | 0.0099 |
-| pwrsw_wake, pwrsw with the logic as load (project row) | at most 150 ns | 59.3 ns | 77.3 ns | 44.3 ns | 48.3 ns |
+| track_settling, bpswitch with cdac (project row) | at most 0.1 LSB | 0.0136 | 0.0125 | 0.0150 | 0.0153 |
+| pwrsw_wake, pwrsw with the logic as load (project row) | at most 150 ns | 70.9 ns | 87.5 ns | 57.6 ns | 76.4 ns |
 
-The figures come from one `.ci/run` on a clean clone of revision b904ceb with an empty HOME, which ended SIGNOFF PASS for bpswitch, cdac, comparator, pwrsw and refsw and SIGNOFF OPEN for leaps (the cb_tenth listed miss alone). It took 27 minutes of wall time and 190 CPU-minutes on 8 cores (/usr/bin/time), with offset_parts runs beside it for its first minutes, and no run needed a stall retry. The `.ci/run` of revision a235d01, which differs from it in documents and in a refactor of the layout scripts that writes the same GDS, gave the same values.csv for every configuration and ended the same way, in 25 minutes and 177 CPU-minutes with nothing else running. Two runs of revision 7f8c8ec, which differs from a235d01 in its layout tests alone, wrote the same values again and ended the same way, in 24 minutes and 169 CPU-minutes and in 33 minutes and 228 CPU-minutes, both with nothing else running: the same work costs up to a third more on a slow run of this machine (doc/design_review.rst, CPU table). The drawn comparator, bpswitch and pwrsw moved device_stress, offset_centred and model_agreement by more than a tenth of their margins, and doc/design_review.rst says why. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were last run by `make crossings` on revision 4ce27d7, with cdac and refsw drawn and the other blocks still schematics, and were not run again on the drawn core (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
+The figures come from one `.ci/run` on a clean clone of revision eedc6a9 with an empty HOME, which ended SIGNOFF PASS for bpswitch, cdac, comparator, pwrsw and refsw and SIGNOFF OPEN for leaps (the cb_tenth listed miss and the three energy ratios, all in signoff/pending), with no stall retry. It took 38 minutes of wall time and 239 CPU-minutes on 8 cores (/usr/bin/time), over the 30 minutes and 200 CPU-minutes that the project keeps to (doc/design_review.rst, CPU table). The landed logic differs from eedc6a9 in holding the bin and step-out comparators still outside their modes, which changes no simulated behaviour: its energy (41.68 pJ for the full search) and its flow figures come from `signoff sim` of the energy and flow benches on it, and pwrsw_wake's from `signoff sim signoff/pwrsw.toml` on it. The search modes and the bpswitch change moved offset_centred at ff_hot (from 0.031 to 0.443 LSB) and model_agreement at ss_cold (from 0 to 1 LSB), both still within their limits. The nominal in-place offset at ff_hot moved by 2.4 mV, at the other corners by less than 0.1 mV, and the cause was not taken apart. The spread before trim and the trim codes over the 20 samples changed as well, because bpswitch's new device list reassigns the mismatch draws. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were last run by `make crossings` on revision 4ce27d7, with cdac and refsw drawn and the other blocks still schematics, and were not run again on the drawn core (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
 
 ## Area
 
@@ -40,12 +45,12 @@ The figures come from one `.ci/run` on a clean clone of revision b904ceb with an
 | cdac | 4,795 um2 | drawn |
 | refsw | 6,411 um2 | drawn |
 | pwrsw | 6,559 um2 | drawn |
-| bpswitch | 2,984 um2 | drawn |
+| bpswitch | 2,835 um2 | drawn |
 | comparator | 1,047 um2 | drawn |
-| sar_ctrl | about 3,200 um2 | estimated: 2,212 um2 of cell area in Yosys's report, placed at 70% density |
-| macro | about 0.03 mm2 | estimated: the blocks and 20% for the wiring between them |
+| sar_ctrl | 44,108 um2 | the flow's core: 20,396 um2 of cells placed at 46% utilisation, in a die of 248 by 248 um |
+| macro | about 0.08 mm2 | estimated: the blocks and 20% for the wiring between them |
 
-The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.area_um2) in the run named above. The logic and the wiring between the blocks stay estimates until the macro is assembled.
+The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.area_um2) in the run named above, and the logic's is its routed core in the flow run on the landed logic. The wiring between the blocks stays an estimate until the macro is assembled.
 
 ## Planted faults
 
@@ -61,7 +66,7 @@ The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.are
 
 ## Logic flow
 
-benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/sar_ctrl.sv through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with flow/config.mk, then times the routed design at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner to an openroad session, with the flow's parasitics and flow/sar_ctrl.sdc. The flow reads the SystemVerilog with its slang front end, repairs at both corners (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns), keeps the RTL's 21 output buffers and its clock gate, and uses the track pitches, layer adjustment and clock-tree cluster size that suit the kit's cells. The SDC gives CLK 833.3 ns with a 5% derate early and late, port budgets from the registers' mean clock arrival, and a 20 ns bound with no hold check on the asynchronous rst_n. In the run named above, the worst setup slack was 18.71 ns (on rst_n's own bound, the tightest clocked paths having 82 ns), the worst hold slack 0.115 ns (START at the fast corner), and the router and the antenna check found no violation. One run takes about 80 CPU-seconds on 2 cores.
+benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/sar_ctrl.sv through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with flow/config.mk, then times the routed design at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner to an openroad session, with the flow's parasitics and flow/sar_ctrl.sdc. The flow reads the SystemVerilog with its slang front end and synthesises for area, places at 45% core utilisation with a site of padding beside each cell, repairs at both corners (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns), keeps the RTL's 21 output buffers and its 14 clock gates (their count after synthesis is checked against the routed design), and frees CKC's output buffer while the clock tree is built, which otherwise stops with an error. The SDC gives CLK 833.3 ns with a 5% derate early and late, port budgets from the registers' mean clock arrival for START, MODE and the register file's write port, and a 20 ns bound with no hold check on the asynchronous rst_n. On the landed logic (``signoff sim signoff/leaps.toml flow``), the worst setup slack was 16.947 ns (slow corner), the worst hold slack 0.085 ns (fast corner), every clock gate's enable check was met, and the router and the antenna check found no violation. The run of eedc6a9 gave 17.307 and 0.128 ns. One run takes about 300 CPU-seconds on 2 cores.
 
 ## Repository
 
@@ -73,13 +78,13 @@ benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/s
 | tb/ | the logic's self-checking testbench around the model and its reset test, both for Icarus |
 | flow/ | the OpenROAD flow configuration, SDC and hooks of sar_ctrl |
 | benches/ | the benches of the rows: plain decks and the command benches of signoff |
-| leaps/ | the measurement code the benches share (the stress, hold and switching figures among them), the model's runner and fit, and the noise estimate |
+| leaps/ | the measurement code the benches share (the stress, hold and switching figures among them), the search modes on an ideal comparator (modes.py, the reference of the logic's sequences), the energy bench's windows and power analysis, the model's runner and fit, and the noise estimate |
 | signoff/ | leaps.limits.toml (locked copy), leaps.toml, and cdac.toml, refsw.toml, comparator.toml, bpswitch.toml and pwrsw.toml (each drawn block alone), pending |
 | doc/ | the datasheet, the design review record, one note a design failure, the layout pictures (rendered by `python3 -m layout --png doc`) and the datasheet's curves in doc/plots (`make plots`) |
 | layout/ | one drawing script a block and kit.py, the kit's layers, via stacks and device calls that they share (`make layout`) |
 | scripts/ | the rule script, the cell mapping, the crossing runs, the model records, the plots, the comparator noise estimate and the array's switching-energy estimate |
 | crossings/ | the crossing corners and their committed results (`make crossings`) |
-| tests/ | tests of the measurement code, the array's switching estimate, the search, the cell mapping, the stress bench, the layout and rule scripts, the logic bench's reading, and the planted faults (tests/faults) |
+| tests/ | tests of the measurement code, the array's switching estimate, the search and the search modes, the energy bench's windows and power reading, the cell mapping, the stress bench, the layout and rule scripts, the logic bench's reading, and the planted faults (tests/faults) |
 
 ## Set-up and use
 
@@ -92,8 +97,12 @@ make convert    # main job: trim search and the eight levels at tt, on the whole
 make test       # builds the logic and the array netlist, runs the tests
 ```
 
-`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner and the planted faults (24 minutes on 8 cores in the run of 7f8c8ec). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ (the blocks' own at low priority beside leaps, with their logs printed after it) and prints signoff/pending.
+`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner and the planted faults (34 minutes on 8 cores in the run of eedc6a9). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, `make energy-cells` runs one full conversion with the logic as its cell netlist (one to two CPU-hours, outside CI), and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ (the blocks' own at low priority beside leaps, with their logs printed after it) and prints signoff/pending.
 
 ## Open items
 
-signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that device_stress catches. The macro is not yet assembled: its blocks are drawn one a file, and the wires between them are estimated in ip/leaps_adc.spice. On a slow run of this machine the whole `.ci/run` took 33 minutes and 228 CPU-minutes, over the 30 minutes and 200 CPU-minutes that the project keeps to, and its CPU has not yet been cut to leave room for that.
+signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that mode_stress catches, and the three energy ratio rows of the search modes. A threshold, a 4-bit conversion and a search from the last code with the input unchanged cost 0.67 to 0.70 of the full search, against a limit of half, after three recorded attempts. Every conversion carries a fixed part (track, sample, the pump, the DONE cycle and the logic's four cycles outside the search), and a 4-bit conversion makes the full search's costliest decisions, so the 4-bit row cannot be met with this sequence.
+
+The whole `.ci/run` now takes 38 minutes and 239 CPU-minutes, over the project's 30 minutes and 200 CPU-minutes, and on a 2-core CI machine it would need about CI's whole 120 minutes. The modes bench at four corners (about 56 CPU-minutes), the larger logic as pwrsw_wake's load (about 16, with KLU) and the stress_modes bench with its fault reruns (about 10) account for the rise, against about 12 that the energy bench's new method saved.
+
+The logic's supply (VDDL) was sized for 30 flip-flops. With the search modes a clock edge draws more charge: a stepped load on pwrsw's header gave a dip of 9 to 14% against the 5% design limit for the first-cut logic, the clock gating has since cut the charge of a decision edge, and no bench clocks the cell netlist on VDDL to measure it. The energy row takes the logic core from OpenSTA, checked once against the cell netlist in ngspice on an earlier netlist. The macro is not yet assembled: its blocks are drawn one a file, and the wires between them are estimated in ip/leaps_adc.spice.
