@@ -98,7 +98,7 @@ def ideal_code(position):
 def expectations(cases):
     """Ideal search of each case in order, carrying the register file and the last code."""
     registers = list(RESET_REGISTERS)
-    last_code = modes.MID_SCALE
+    last_code = None
     searches = []
     for case in cases:
         for address, data in case.writes:

@@ -156,15 +156,15 @@ MODE[2:0] selects the search of each conversion. The mode register follows MODE 
      - 1 to 5
      - DOUT[2:0] is the number of edges at or below the code, other bits 0
    * - 4
-     - from the last code L: the MSB, then L if it lies inside the bracket, then L + 1, L + 2, L + 4 ... (or L - 1, L - 2, L - 4 ...) while the input stays beyond the trial, then a binary search of what is left. A full search where L is not inside the bracket
-     - 3 to 15
+     - from the last code L: the MSB, then L if it lies inside the bracket, then L + 1, L + 2, L + 4 ... (or L - 1, L - 2, L - 4 ...) while the input stays beyond the trial, then a binary search of what is left. A full search where L is not in VIN's half
+     - 2 to 15
      - code
 
 One edge never raises more than 64 units of the array's groups below the MSB, and never drops more than 64, which is the most that the binary search moves. A larger move kicks a plate that its driver holds past the supply rail through the array. When the next level of a mode lies farther away, the logic first tries the level that changes only the highest bit in which the two codes differ (moving up), or that only clears the lower bits that must go (moving down), and keeps that decision. A threshold beyond 192 or between 65 and 127, a first bin edge there, or a last code there, therefore costs one more decision, and the decision counts above include it.
 
 A conversion of n decisions lasts n + 4 cycles from the edge that starts it to the edge that can start the next: three cycles of tracking and sampling, the n decisions, and the cycle in which DONE is high. The last decision is taken at rise n + 3, where DOUT takes the result, DONE rises and SAMPLE falls. The bottom plates then move to the lower end of the final bracket, or stay on the last trial where that move would exceed the limit above, so TOP may be anywhere between 0.5 and 1.5 VDD when refsw turns on. The search registers are clocked only while a conversion runs, so between conversions the logic clocks its sequencer alone. With START held high the next conversion begins at the edge after the DONE cycle, so the conversion rate rises as the search gets shorter.
 
-The last code is the result of the last full search or search from the last code. Reduced-resolution, threshold and bin conversions leave it unchanged. PD clears it to 128, and a last code of 128 gives a full search, so the first conversion after a wake-up is a full one. An unchanged input takes 3 or 4 decisions, and a change of d codes within the same half about 2 log2(d) + 3. An input that has crossed into the other half gets a full search.
+The last code is the result of the last full search or search from the last code. Reduced-resolution, threshold and bin conversions leave it unchanged. PD clears it to 128 and marks it unused, so the first conversion after a wake-up is a full search. A last code at the lower end of its half (0 or 128) is decided by the MSB, and the search steps up from it at once. An unchanged input takes 2 to 4 decisions, and a change of d codes within the same half about 2 log2(d) + 3, up to 15 decisions (19 cycles). An input that has crossed into the other half gets a full search.
 
 .. list-table:: Examples
    :header-rows: 1

@@ -46,7 +46,7 @@ class Conversion:
         return self.launch + self.search.cycles
 
 
-def schedule(requests, config, first_launch, last_code=modes.MID_SCALE):
+def schedule(requests, config, first_launch, last_code=None):
     """Back-to-back conversions of (name, mode, code), the first launched at rise first_launch."""
     conversions = []
     launch = first_launch

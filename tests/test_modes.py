@@ -86,9 +86,18 @@ def test_last_code_steps_out_then_bisects():
     assert up.trials == [128, 64, 110, 111, 112, 114, 113]
     assert modes.search(110, modes.LAST, last_code=110).trials == [128, 64, 110, 111]
     assert modes.search(40, modes.LAST, last_code=43).trials == [128, 43, 42, 41, 39, 40]
-    # a last code in the other half, or at mid-scale, gives a plain search
+    # a last code in the other half, or none after PD, gives a plain search
     assert modes.search(193, modes.LAST, last_code=63).trials == modes.search(193, modes.FULL).trials
     assert modes.search(20, modes.LAST).trials == modes.search(20, modes.FULL).trials
+    assert modes.search(128, modes.LAST).trials == modes.search(128, modes.FULL).trials
+
+
+def test_last_code_at_the_bracket_end_is_decided():
+    # 128 and 0 are the low ends of the two halves, so the msb decides them
+    assert modes.search(128, modes.LAST, last_code=128).trials == [128, 129]
+    assert modes.search(0, modes.LAST, last_code=0).trials == [128, 1]
+    assert modes.search(130, modes.LAST, last_code=128).trials == [128, 129, 130, 132, 131]
+    assert modes.search(1, modes.LAST, last_code=0).trials == [128, 1, 2]
 
 
 @pytest.mark.parametrize("mode", [5, 6, 7, -1])
