@@ -324,7 +324,7 @@ PD falling turns the header on. The reset hold releases the logic reset once VDD
 Offset trim
 -----------
 
-TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units). They hold code 21 while the transmission gates are on and move to TRIM[4:0] with the first trial code, so the plates t2 and t0 (2.5 units) leave VDD at every conversion whatever the code. That fixed charge centres the systematic in-place offset, and code 16 is the middle of the range. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Over 20 mismatch samples the codes found were 14 to 22 at ss_cold and 13 to 21 at ff_hot, and the residual after trim was at most 0.28 LSB (clean-clone ``.ci/run`` of revision eedc6a9).
+TRIM[4:0] switches five trim groups on TOP (8, 4, 2, 1 and 0.5 units). They hold code 21 while the transmission gates are on and move to TRIM[4:0] with the first trial code, so the plates t2 and t0 (2.5 units) leave VDD at every conversion whatever the code. That fixed charge centres the systematic in-place offset, and code 16 is the middle of the range. Each step is half an LSB, and the largest step between adjacent codes is 2.76 mV at ff_hot (trim row), against 3 mV. The range is about 15.5 LSB. The code is found in place, as the benches find it: with VIN held at VDD/2, TRIM is searched for the code at which the MSB decision (DOUT[7]) flips closest to VDD/2. Over 20 mismatch samples the codes found were 14 to 22 at ss_cold and 13 to 21 at ff_hot, and the residual after trim was at most 0.28 LSB (clean-clone ``.ci/run`` of revision 9132779).
 
 The systematic offset has three parts, measured at TOP by the offset_parts deck (``signoff sim signoff/leaps.toml offset_parts`` at each corner on revision b904ceb, with every analog block extracted, VIN at VDD/2 with the trim pins at the sampling code, so no plate charge reaches TOP). M1's turn-off leaves a pedestal, the well and M1's gate couple onto TOP as they are boosted, and the comparator's kickback pulls TOP down during integration.
 
@@ -352,12 +352,12 @@ The systematic offset has three parts, measured at TOP by the offset_parts deck 
      - -1.79
      - -1.00
 
-The centring charge takes 2.5 LSB off at every corner. What is left at code 16 on the nominal sample is -0.03 LSB at tt and ss_bcs, -0.42 LSB at ss_cold and +0.44 LSB at ff_hot (convert, clean-clone ``.ci/run`` of revision eedc6a9), within the project row offset_centred (at most 0.5 LSB at every corner). At ff_hot it was -0.03 LSB before the change at the start of track (revision b904ceb), and that shift of 2.4 mV has not been taken apart. The spread comes mostly from the coupling term and from the MIM corner, since the pedestal and the coupling are MOS and junction charges while the centring charge and the LSB scale with the MIM capacitance. A code found at one supply and temperature can leave up to about 0.4 LSB of offset at the other end of the range, so where that matters the search is run again after a change of supply or temperature.
+The centring charge takes 2.5 LSB off at every corner. What is left at code 16 on the nominal sample is -0.03 LSB at tt and ss_bcs, -0.42 LSB at ss_cold and +0.44 LSB at ff_hot (convert, clean-clone ``.ci/run`` of revision 9132779), within the project row offset_centred (at most 0.5 LSB at every corner). At ff_hot it was -0.03 LSB before the change at the start of track (revision b904ceb), and that shift of 2.4 mV has not been taken apart. The spread comes mostly from the coupling term and from the MIM corner, since the pedestal and the coupling are MOS and junction charges while the centring charge and the LSB scale with the MIM capacitance. A code found at one supply and temperature can leave up to about 0.4 LSB of offset at the other end of the range, so where that matters the search is run again after a change of supply or temperature.
 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives), ff_hot (ff, 1.3 V, 85 C, bcs passives) and ss_bcs (ss, 1.1 V, -20 C, bcs passives). Every figure comes from ``signoff run`` in the clean-clone ``.ci/run`` of revision eedc6a9, with no stall retry in any run, except the energy figures, which come from the energy bench run by hand on the landed logic (Energy and sleep current by block), and the logic's flow figures, from ``signoff sim`` of the flow on the landed logic, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst), before the self-timed sequence and the centring charge, and were not run again.
+The table gives every row of the specification and of the project at every corner at which it is judged. A blank cell is a corner at which the row is not judged. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.1 V, -20 C, wcs passives), ff_hot (ff, 1.3 V, 85 C, bcs passives) and ss_bcs (ss, 1.1 V, -20 C, bcs passives). Every figure comes from ``signoff run`` in the clean-clone ``.ci/run`` of revision 9132779, with no stall retry in any run, except the long records, which come from ``make model-records`` on revision fda6be4 (model/records.rst), before the self-timed sequence and the centring charge, and were not run again.
 
 In the source column, "macro" means transistors of the whole macro with all five analog blocks extracted from their layouts (capacitance only) and estimated wires between the blocks, and "model" means the real-number model fed by the same corner's extracted cdac, in-place trim search and comparator noise estimate.
 
@@ -548,7 +548,7 @@ In the source column, "macro" means transistors of the whole macro with all five
      -
      - macro, logic core from OpenSTA
 
-Each drawn block has a row of its own, judged on the extracted block alone in its own configuration, where it is also DRC clean and matches its schematic in LVS. The figures come from the same ``.ci/run``, except pwrsw_wake's, which come from ``signoff sim signoff/pwrsw.toml pwrsw_wake`` on the landed logic, its load.
+Each drawn block has a row of its own, judged on the extracted block alone in its own configuration, where it is also DRC clean and matches its schematic in LVS. The figures come from the same ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +599,7 @@ The top level is leaps_core, with one supply port a block (VDD_REFERENCE for ref
 
 Energy comes from one bench (benches/energy.py) in two parts. A transient of the whole macro at tt (1.2 V, 27 C), with every analog block extracted (capacitance only) and the logic as its RTL under d_cosim with its kit-cell output buffers on VDDL, runs five conversions back to back with START held high and TRIM at 16, and gives the charge of each supply port in each conversion's window, from the edge that starts it to the edge that starts the next. The logic core (every cell but the 21 output buffers) now has about 1,080 cells and 130 flip-flops, and its cell netlist would cost one to two CPU-hours a conversion in ngspice. Its energy in the same windows therefore comes from OpenSTA's report_power with the typical Liberty and the switching activity of a zero-delay Icarus simulation of the synthesised netlist, driven with the same inputs and decisions. OpenSTA adds a pin's default internal-power group on top of its conditional groups, which counted a flip-flop's clock energy more than twice, so the bench reads a copy of the Liberty in which each default group covers only the states that the others leave. The method was checked against the cell netlist in ngspice (``make energy-cells``, outside CI) on an earlier netlist of the search-mode logic, 891 cells and 136 flip-flops, for one full conversion at 0.4 VDD: 56.56 pJ against 57.83 pJ, the logic's share 2% low. On the logic before the search modes it read 13% high (28.91 against 25.54 pJ), and it counts no glitch power. The energy row is thus transistors for the analog blocks, the output buffers and pwrsw, and a Liberty estimate of the logic core checked against transistors to a few percent.
 
-.. list-table:: Energy per conversion by mode and supply port, energy bench run by hand at tt on the landed logic (pJ)
+.. list-table:: Energy per conversion by mode and supply port, energy bench, clean-clone ``.ci/run`` of revision 9132779 (pJ)
    :header-rows: 1
 
    * - Conversion
@@ -663,7 +663,7 @@ Most of bpswitch's energy charges the array. An ideal charge-sharing estimate ov
 
 Sleep current is the average over the 2 us before the second wake-up of the powerdown bench (``signoff sim signoff/leaps.toml powerdown --corner ff_hot`` and ``--corner tt``), with the logic as its RTL under d_cosim and its kit-cell output buffers on VDDL. A negative share is current that the block returned to VDD in that window.
 
-.. list-table:: Sleep current by supply port, powerdown bench, revision eedc6a9
+.. list-table:: Sleep current by supply port, powerdown bench, revision 9132779
    :header-rows: 1
 
    * - Port and blocks
@@ -736,7 +736,7 @@ Ratings
      - junction forward bias
      - 0.3 V
 
-The stress bench rates every MOS device of the flattened macro over three runs from power-up: a conversion at VIN = 0 and one at VDD, each with a full-scale VIN step 20 ns after the sampling edge and on through the next conversion's sampling edge, and a conversion with PD raised in cycle 3. The least margin to these ratings was 0.050 V at ff_hot, 0.053 V at ss_cold and ss_bcs and 0.068 V at tt (clean-clone ``.ci/run`` of revision eedc6a9). A fourth run, the stress_modes bench, holds four conversions back to back: a 1-bit conversion at VIN = VDD that ends with TOP near 0.5 VDD, a bin conversion that tracks 0 from code 128, a threshold at 127 reached through 64 with VIN at 127.5 LSB, and a conversion that tracks VDD from code 127. Its least margin was 0.053 V at ss_cold and ss_bcs, 0.068 V at tt and 0.088 V at ff_hot.
+The stress bench rates every MOS device of the flattened macro over three runs from power-up: a conversion at VIN = 0 and one at VDD, each with a full-scale VIN step 20 ns after the sampling edge and on through the next conversion's sampling edge, and a conversion with PD raised in cycle 3. The least margin to these ratings was 0.050 V at ff_hot, 0.053 V at ss_cold and ss_bcs and 0.068 V at tt (clean-clone ``.ci/run`` of revision 9132779). A fourth run, the stress_modes bench, holds four conversions back to back: a 1-bit conversion at VIN = VDD that ends with TOP near 0.5 VDD, a bin conversion that tracks 0 from code 128, a threshold at 127 reached through 64 with VIN at 127.5 LSB, and a conversion that tracks VDD from code 127. Its least margin was 0.053 V at ss_cold and ss_bcs, 0.068 V at tt and 0.088 V at ff_hot.
 
 The kit's model cards give VDB_MAX and VSB_MAX of 1.6 V for sg13_hv devices. refsw's boosted n-well must exceed that by construction, because it sits near 2 VDD while TOP, the source and drain of M1, is as low as 0.5 VDD. These two quantities are held to 3.0 V instead, far below the 12 V well junction breakdown that the process specification gives (SG13G2 process specification, Section 2). No other device is given this exception.
 
@@ -771,7 +771,7 @@ Area
      - about 0.08 mm2
      - estimated: the blocks and 20% for the wiring between them
 
-A drawn area is the cell's bounding box as signoff reports it (CELL.area_um2, clean-clone ``.ci/run`` of revision eedc6a9), and the logic's is the core of ``signoff sim signoff/leaps.toml flow`` on the landed logic. The search modes made the logic the largest block. pwrsw is a strip of 168 by 39 um, because its straight 120 um rhigh and its 83 um decoupling device lie in one line. bpswitch sits under the array's lower edge, one column of 3.44 um a group at the array's pin pitch, and reaches 6.1 um beyond the array's left edge, where the shared gates are.
+A drawn area is the cell's bounding box as signoff reports it (CELL.area_um2, clean-clone ``.ci/run`` of revision 9132779), and the logic's is the routed core of the flow in the same run. The search modes made the logic the largest block. pwrsw is a strip of 168 by 39 um, because its straight 120 um rhigh and its 83 um decoupling device lie in one line. bpswitch sits under the array's lower edge, one column of 3.44 um a group at the array's pin pitch, and reaches 6.1 um beyond the array's left edge, where the shared gates are.
 
 Integration
 -----------

@@ -238,7 +238,7 @@ The search modes changed the logic, its interface, the sequence's end and the en
    * - D1
      - high
      - With one clock gate for every search register, the energy bench read 57.2 and 58.3 pJ for the full search against 50 pJ. The logic core took 44 to 46 pJ of it: 56 search flip-flops clocked at all 11 edges of a conversion, and the eight register-file gates clocked at every edge.
-     - Each group of search registers has its own gate and is clocked only at the edges where it can change (the trial group at rise 2 and at decisions, the step-out group only in mode 4, the result group at the last decision, the mode at idle edges), and the eight register-file gates sit behind one gate enabled by CFG_WE. The full search took 46.69 pJ with that gating (clean-clone ``.ci/run`` of revision eedc6a9), and 41.68 pJ once the bin and step-out comparators were also held still outside their modes (energy bench at tt by hand on the landed logic).
+     - Each group of search registers has its own gate and is clocked only at the edges where it can change (the trial group at rise 2 and at decisions, the step-out group only in mode 4, the result group at the last decision, the mode at idle edges), and the eight register-file gates sit behind one gate enabled by CFG_WE. The full search took 46.69 pJ with that gating (clean-clone ``.ci/run`` of revision eedc6a9), and 41.68 pJ once the bin and step-out comparators were also held still outside their modes (clean-clone ``.ci/run`` of revision 9132779).
      - energy, at tt
    * - D2
      - high
@@ -248,7 +248,7 @@ The search modes changed the logic, its interface, the sequence's end and the en
    * - D3
      - high
      - CI: the modes bench took 926 to 998 CPU-s a corner, pwrsw_wake 343 against 18 CPU-s a corner with the larger logic as its load, and the flow 415 to 442 against 110, so .ci/run would have needed about 259 CPU-minutes against 200.
-     - The energy bench runs the RTL with an OpenSTA estimate of the logic core (211 against 913 CPU-s), pwrsw_wake uses KLU (255 against 337 CPU-s at ss_cold, same figure), cb_tenth_stress aims at the short stress_modes bench, and the mode and register pins are driven through 1 kOhm rather than kit buffers. The clean-clone ``.ci/run`` of revision eedc6a9 still took 38 minutes and 239 CPU-minutes, over both limits, so this finding stays open (README, open items).
+     - The energy bench runs the RTL with an OpenSTA estimate of the logic core (211 against 913 CPU-s), pwrsw_wake uses KLU (255 against 337 CPU-s at ss_cold, same figure), cb_tenth_stress aims at the short stress_modes bench, and the mode and register pins are driven through 1 kOhm rather than kit buffers. The clean-clone ``.ci/run`` of revision 9132779 still took 33 minutes and 220 CPU-minutes, over both limits, so this finding stays open (README, open items).
      - /usr/bin/time of .ci/run, CPU table
    * - D4
      - medium
@@ -317,9 +317,9 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-With the search modes, the clean-clone ``.ci/run`` of revision eedc6a9 took 38 minutes of wall time and 239 CPU-minutes on 8 cores (/usr/bin/time, 14,244 s user and 114 s system), over the 30 minutes and 200 CPU-minutes that the project keeps to. Its leaps spec phase took 28.4 minutes and its faults 5.7. Before the search modes, revision 7f8c8ec took 24 minutes and 169 CPU-minutes. The modes bench (about 840 CPU-s a corner alone), the larger logic as pwrsw_wake's load (about 255 CPU-s a corner with KLU, against 18 before) and the stress_modes bench account for most of the rise, and the energy bench fell from 913 to about 200 CPU-s. The blocks' own configurations run at low priority beside leaps, so they add CPU time but little wall time. On 2 cores the same CPU time takes at least 120 minutes, CI's whole allowance.
+With the search modes, the clean-clone ``.ci/run`` of revision 9132779 took 33 minutes of wall time and 220 CPU-minutes on 8 cores (/usr/bin/time, 13,072 s user and 102 s system), alone on the machine, over the 30 minutes and 200 CPU-minutes that the project keeps to. Its leaps spec phase took 24.6 minutes and its faults 5.0. The run of revision eedc6a9, with other runs beside it, took 38 minutes and 239 CPU-minutes. Before the search modes, revision 7f8c8ec took 24 minutes and 169 CPU-minutes. The modes bench (about 840 CPU-s a corner alone), the larger logic as pwrsw_wake's load (about 255 CPU-s a corner with KLU, against 18 before) and the stress_modes bench account for most of the rise, and the energy bench fell from 913 to about 200 CPU-s. signoff starts the modes bench after the benches of the specification's rows, so its four corners make the last eight minutes of the spec phase. The blocks' own configurations run at low priority beside leaps, so they add CPU time but little wall time. On 2 cores the same CPU time takes at least 110 minutes of CI's 120.
 
-One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of that ``.ci/run`` (from the folder's deck to its log), summed over its runs. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
+One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the run of 9132779 (from the folder's deck to its log), summed over its runs. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 
 .. list-table::
    :header-rows: 1
@@ -328,40 +328,40 @@ One thread per ngspice run, on this machine (8 cores). The bench rows are the wa
      - Seconds, all runs
      - Longest run
    * - convert (4 corners, trim search, eight conversions and the model)
-     - 8,703
-     - 390 s
+     - 6,611
+     - 289 s
    * - modes (4 corners, trim search and three transients side by side)
-     - 5,562
-     - 486 s
+     - 5,074
+     - 438 s
    * - offset (40 mismatch samples, ss_cold and ff_hot)
-     - 2,283
-     - 12 s
+     - 2,026
+     - 10 s
    * - powerdown (4 corners, trim search and the run with the RTL)
-     - 1,892
-     - 496 s
+     - 1,490
+     - 377 s
    * - sndr (20 mismatch samples at tt, trim search, cdac deck, noise estimate and 10,000 conversions of the model)
-     - 1,118
-     - 8 s
+     - 1,007
+     - 7 s
    * - stress (4 corners at 1.3 V, three decks side by side in each)
-     - 922
-     - 100 s
+     - 895
+     - 98 s
    * - stress_modes (4 corners at 1.3 V, one deck)
-     - 739
-     - 199 s
+     - 649
+     - 174 s
    * - energy (tt, the RTL and OpenSTA)
-     - 533
-     - 533 s
+     - 409
+     - 409 s
    * - leak, trim, cdac, linearity
-     - 172
-     - 25 s
+     - 154
+     - 24 s
    * - faults of leaps (cb_tenth_stress at 4 corners on stress_modes, cb_tenth, msb_short, msb_short_model, sar_reset, threshold_first), the phase's wall time
-     - 344
-     - 
+     - 298
+     -
    * - the blocks' own configurations (DRC, LVS, extraction, their rows and faults), at low priority beside leaps, phases' wall times
-     - 3,043
-     - 746 s (bpswitch's rows: its track bench at four corners)
+     - 2,634
+     - bpswitch's track bench at four corners, DRC and LVS, 1,097 s in all
    * - whole ``.ci/run`` (tests, layout, rules, six configurations with their faults), /usr/bin/time
-     - 14,358 (239 CPU-minutes)
-     - 38 min 8 s of wall time
+     - 13,174 (220 CPU-minutes)
+     - 33 min 29 s of wall time
 
 No run needed a stall retry. Earlier reference figures, from probe decks: one 10 us conversion with the kit-cell logic alone at a 1 ns limit takes 243 s, the same with the RTL under d_cosim 11 s, and one whole conversion of the macro with d_cosim logic 38 s.

@@ -36,7 +36,7 @@ Every row of the specification is met at all four locked corners, and so is ever
 | track_settling, bpswitch with cdac (project row) | at most 0.1 LSB | 0.0136 | 0.0125 | 0.0150 | 0.0153 |
 | pwrsw_wake, pwrsw with the logic as load (project row) | at most 150 ns | 70.9 ns | 87.5 ns | 57.6 ns | 76.4 ns |
 
-The figures come from one `.ci/run` on a clean clone of revision eedc6a9 with an empty HOME, which ended SIGNOFF PASS for bpswitch, cdac, comparator, pwrsw and refsw and SIGNOFF OPEN for leaps (the cb_tenth listed miss and the three energy ratios, all in signoff/pending), with no stall retry. It took 38 minutes of wall time and 239 CPU-minutes on 8 cores (/usr/bin/time), over the 30 minutes and 200 CPU-minutes that the project keeps to (doc/design_review.rst, CPU table). The landed logic differs from eedc6a9 in holding the bin and step-out comparators still outside their modes, which changes no simulated behaviour: its energy (41.68 pJ for the full search) and its flow figures come from `signoff sim` of the energy and flow benches on it, and pwrsw_wake's from `signoff sim signoff/pwrsw.toml` on it. The search modes and the bpswitch change moved offset_centred at ff_hot (from 0.031 to 0.443 LSB) and model_agreement at ss_cold (from 0 to 1 LSB), both still within their limits. The nominal in-place offset at ff_hot moved by 2.4 mV, at the other corners by less than 0.1 mV, and the cause was not taken apart. The spread before trim and the trim codes over the 20 samples changed as well, because bpswitch's new device list reassigns the mismatch draws. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were last run by `make crossings` on revision 4ce27d7, with cdac and refsw drawn and the other blocks still schematics, and were not run again on the drawn core (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
+The figures come from one `.ci/run` on a clean clone of revision 9132779 with an empty HOME, which ended SIGNOFF PASS for bpswitch, cdac, comparator, pwrsw and refsw and SIGNOFF OPEN for leaps (the cb_tenth listed miss and the three energy ratios, all in signoff/pending), with no stall retry. It took 33 minutes of wall time and 220 CPU-minutes on 8 cores (/usr/bin/time), over the 30 minutes and 200 CPU-minutes that the project keeps to (doc/design_review.rst, CPU table). The run of eedc6a9, whose logic did not yet hold the bin and step-out comparators still outside their modes, wrote the same values but for the energy rows (46.69 pJ for the full search), the flow's slack and pwrsw_wake, in 38 minutes and 239 CPU-minutes with other runs beside it. The search modes and the bpswitch change moved offset_centred at ff_hot (from 0.031 to 0.443 LSB) and model_agreement at ss_cold (from 0 to 1 LSB), both still within their limits. The nominal in-place offset at ff_hot moved by 2.4 mV, at the other corners by less than 0.1 mV, and the cause was not taken apart. The spread before trim and the trim codes over the 20 samples changed as well, because bpswitch's new device list reassigns the mismatch draws. The crossing corners (ss at 85 C and 1.1 V, ff at -20 C and 1.1 V, ff at 85 C and 1.1 V, ff with wcs passives) were last run by `make crossings` on revision 4ce27d7, with cdac and refsw drawn and the other blocks still schematics, and were not run again on the drawn core (crossings/results.md). The full-code linearity at 256 ramp steps a code and a 65,536-sample spectrum, both on the model, are in model/records.rst (`make model-records` on revision fda6be4, before the self-timed sequence).
 
 ## Area
 
@@ -50,7 +50,7 @@ The figures come from one `.ci/run` on a clean clone of revision eedc6a9 with an
 | sar_ctrl | 44,108 um2 | the flow's core: 20,396 um2 of cells placed at 46% utilisation, in a die of 248 by 248 um |
 | macro | about 0.08 mm2 | estimated: the blocks and 20% for the wiring between them |
 
-The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.area_um2) in the run named above, and the logic's is its routed core in the flow run on the landed logic. The wiring between the blocks stays an estimate until the macro is assembled.
+The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.area_um2) in the run named above, and the logic's is its routed core in the same run. The wiring between the blocks stays an estimate until the macro is assembled.
 
 ## Planted faults
 
@@ -66,7 +66,7 @@ The drawn areas are the cells' bounding boxes, as signoff reports them (CELL.are
 
 ## Logic flow
 
-benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/sar_ctrl.sv through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with flow/config.mk, then times the routed design at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner to an openroad session, with the flow's parasitics and flow/sar_ctrl.sdc. The flow reads the SystemVerilog with its slang front end and synthesises for area, places at 45% core utilisation with a site of padding beside each cell, repairs at both corners (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns), keeps the RTL's 21 output buffers and its 14 clock gates (their count after synthesis is checked against the routed design), and frees CKC's output buffer while the clock tree is built, which otherwise stops with an error. The SDC gives CLK 833.3 ns with a 5% derate early and late, port budgets from the registers' mean clock arrival for START, MODE and the register file's write port, and a 20 ns bound with no hold check on the asynchronous rst_n. On the landed logic (``signoff sim signoff/leaps.toml flow``), the worst setup slack was 16.947 ns (slow corner), the worst hold slack 0.085 ns (fast corner), every clock gate's enable check was met, and the router and the antenna check found no violation. The run of eedc6a9 gave 17.307 and 0.128 ns. One run takes about 300 CPU-seconds on 2 cores.
+benches/flow.py (bench flow, or `make flow` by hand into build/flow) takes rtl/sar_ctrl.sv through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with flow/config.mk, then times the routed design at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner to an openroad session, with the flow's parasitics and flow/sar_ctrl.sdc. The flow reads the SystemVerilog with its slang front end and synthesises for area, places at 45% core utilisation with a site of padding beside each cell, repairs at both corners (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns), keeps the RTL's 21 output buffers and its 14 clock gates (their count after synthesis is checked against the routed design), and frees CKC's output buffer while the clock tree is built, which otherwise stops with an error. The SDC gives CLK 833.3 ns with a 5% derate early and late, port budgets from the registers' mean clock arrival for START, MODE and the register file's write port, and a 20 ns bound with no hold check on the asynchronous rst_n. In the run named above, the worst setup slack was 16.947 ns (slow corner), the worst hold slack 0.085 ns (fast corner), every clock gate's enable check was met, and the router and the antenna check found no violation. One run takes about 300 CPU-seconds on 2 cores.
 
 ## Repository
 
@@ -97,12 +97,12 @@ make convert    # main job: trim search and the eight levels at tt, on the whole
 make test       # builds the logic and the array netlist, runs the tests
 ```
 
-`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner and the planted faults (34 minutes on 8 cores in the run of eedc6a9). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, `make energy-cells` runs one full conversion with the logic as its cell netlist (one to two CPU-hours, outside CI), and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ (the blocks' own at low priority beside leaps, with their logs printed after it) and prints signoff/pending.
+`make signoff` runs `signoff run signoff/leaps.toml`, every bench at every corner and the planted faults (30 minutes on 8 cores in the run of 9132779). `make logic` and `make flow` run the logic's testbenches and its OpenROAD flow by hand, `make energy-cells` runs one full conversion with the logic as its cell netlist (one to two CPU-hours, outside CI), and `make crossings`, `make model-records` and `make plots` make the records committed in crossings/, model/ and doc/plots. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on every configuration in signoff/ (the blocks' own at low priority beside leaps, with their logs printed after it) and prints signoff/pending.
 
 ## Open items
 
 signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that mode_stress catches, and the three energy ratio rows of the search modes. A threshold, a 4-bit conversion and a search from the last code with the input unchanged cost 0.67 to 0.70 of the full search, against a limit of half, after three recorded attempts. Every conversion carries a fixed part (track, sample, the pump, the DONE cycle and the logic's four cycles outside the search), and a 4-bit conversion makes the full search's costliest decisions, so the 4-bit row cannot be met with this sequence.
 
-The whole `.ci/run` now takes 38 minutes and 239 CPU-minutes, over the project's 30 minutes and 200 CPU-minutes, and on a 2-core CI machine it would need about CI's whole 120 minutes. The modes bench at four corners (about 56 CPU-minutes), the larger logic as pwrsw_wake's load (about 16, with KLU) and the stress_modes bench with its fault reruns (about 10) account for the rise, against about 12 that the energy bench's new method saved.
+The whole `.ci/run` now takes 33 minutes and 220 CPU-minutes, over the project's 30 minutes and 200 CPU-minutes, and on a 2-core CI machine it would need at least 110 of CI's 120 minutes. The modes bench at four corners (about 56 CPU-minutes), the larger logic as pwrsw_wake's load (about 16, with KLU) and the stress_modes bench with its fault reruns (about 10) account for the rise, against about 12 that the energy bench's new method saved.
 
 The logic's supply (VDDL) was sized for 30 flip-flops. With the search modes a clock edge draws more charge: a stepped load on pwrsw's header gave a dip of 9 to 14% against the 5% design limit for the first-cut logic, the clock gating has since cut the charge of a decision edge, and no bench clocks the cell netlist on VDDL to measure it. The energy row takes the logic core from OpenSTA, checked once against the cell netlist in ngspice on an earlier netlist. The macro is not yet assembled: its blocks are drawn one a file, and the wires between them are estimated in ip/leaps_adc.spice.
