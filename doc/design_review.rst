@@ -317,7 +317,7 @@ The integration deck leaves out the latch and reset devices on the integration n
 CPU table
 ---------
 
-With the search modes, the clean-clone ``.ci/run`` of revision 9132779 took 33 minutes of wall time and 220 CPU-minutes on 8 cores (/usr/bin/time, 13,072 s user and 102 s system), alone on the machine, over the 30 minutes and 200 CPU-minutes that the project keeps to. Its leaps spec phase took 24.6 minutes and its faults 5.0. The run of revision eedc6a9, with other runs beside it, took 38 minutes and 239 CPU-minutes. Before the search modes, revision 7f8c8ec took 24 minutes and 169 CPU-minutes. The modes bench (about 840 CPU-s a corner alone), the larger logic as pwrsw_wake's load (about 255 CPU-s a corner with KLU, against 18 before) and the stress_modes bench account for most of the rise, and the energy bench fell from 913 to about 200 CPU-s. signoff starts the modes bench after the benches of the specification's rows, so its four corners make the last eight minutes of the spec phase. The blocks' own configurations run at low priority beside leaps, so they add CPU time but little wall time. On 2 cores the same CPU time takes at least 110 minutes of CI's 120.
+With the search modes, the clean-clone ``.ci/run`` of revision 9132779 took 33 minutes of wall time and 220 CPU-minutes on 8 cores (/usr/bin/time, 13,072 s user and 102 s system), alone on the machine, over the 30 minutes and 200 CPU-minutes that the project keeps to. Its leaps spec phase took 24.6 minutes and its faults 5.0. The run of revision eedc6a9, with other runs beside it, took 38 minutes and 239 CPU-minutes. Before the search modes, revision 7f8c8ec took 24 minutes and 169 CPU-minutes. The modes bench (714 to 766 CPU-s a corner, as it prints them), the larger logic as pwrsw_wake's load (about 255 CPU-s a corner with KLU, against 18 before) and the stress_modes bench account for most of the rise, and the energy bench fell from 913 to about 200 CPU-s. signoff starts the modes bench after the benches of the specification's rows, so its four corners make the last eight minutes of the spec phase. The blocks' own configurations run at low priority beside leaps, so they add CPU time but little wall time. On 2 cores the same CPU time takes at least 110 minutes of CI's 120.
 
 One thread per ngspice run, on this machine (8 cores). The bench rows are the wall time of each run folder of the run of 9132779 (from the folder's deck to its log), summed over its runs. signoff kept more runs going than there are cores, so these wall times overstate each run's CPU time; the total is the CPU time that /usr/bin/time gave.
 

@@ -103,6 +103,6 @@ make test       # builds the logic and the array netlist, runs the tests
 
 signoff/pending, which `.ci/run` prints, holds the cb_tenth fault, a listed miss against top_plate_leakage that mode_stress catches, and the three energy ratio rows of the search modes. A threshold, a 4-bit conversion and a search from the last code with the input unchanged cost 0.67 to 0.70 of the full search, against a limit of half, after three recorded attempts. Every conversion carries a fixed part (track, sample, the pump, the DONE cycle and the logic's four cycles outside the search), and a 4-bit conversion makes the full search's costliest decisions, so the 4-bit row cannot be met with this sequence.
 
-The whole `.ci/run` now takes 33 minutes and 220 CPU-minutes, over the project's 30 minutes and 200 CPU-minutes, and on a 2-core CI machine it would need at least 110 of CI's 120 minutes. The modes bench at four corners (about 56 CPU-minutes), the larger logic as pwrsw_wake's load (about 16, with KLU) and the stress_modes bench with its fault reruns (about 10) account for the rise, against about 12 that the energy bench's new method saved.
+The whole `.ci/run` now takes 33 minutes and 220 CPU-minutes, over the project's 30 minutes and 200 CPU-minutes, and on a 2-core CI machine it would need at least 110 of CI's 120 minutes. The modes bench at four corners (714 to 766 CPU-s a corner, about 49 CPU-minutes), the larger logic as pwrsw_wake's load (about 16, with KLU) and the stress_modes bench with its fault reruns (about 10) account for the rise, against about 12 that the energy bench's new method saved.
 
 The logic's supply (VDDL) was sized for 30 flip-flops. With the search modes a clock edge draws more charge: a stepped load on pwrsw's header gave a dip of 9 to 14% against the 5% design limit for the first-cut logic, the clock gating has since cut the charge of a decision edge, and no bench clocks the cell netlist on VDDL to measure it. The energy row takes the logic core from OpenSTA, checked once against the cell netlist in ngspice on an earlier netlist. The macro is not yet assembled: its blocks are drawn one a file, and the wires between them are estimated in ip/leaps_adc.spice.
