@@ -113,7 +113,7 @@ A second review read the landed netlists and benches, ran probe decks cut from t
    * - L1
      - high
      - VIN sampled at 0 and stepped to VDD 20 ns after rise 2 at ss_cold, 1.1 V. The TGs still conducted (they turned off 230 to 320 ns after SAMPLE) while M1 was off and its well not yet boosted, so TOP reached 1.618 V against a well at 1.084 V and the code came out near 148.
-     - The TGs turn off as soon as M1 is off, and the drivers and the trim plates wait for the boosted well. Both were first timed by rhigh and MOS-capacitor delays in bpswitch, which M1 below replaced by level senses in refsw. M1's gate shifter turns it off in 6 to 14 ns. The input hold after rise 2 is 20 ns.
+     - The TGs turn off as soon as M1 is off, and the drivers and the trim plates wait for the boosted well. Both were first timed by rhigh and MOS-capacitor delays in bpswitch, which M1 below replaced by level senses in refsw. M1's gate shifter turns it off in 6 to 14 ns. The input hold that the runs show is in the datasheet (L9).
      - stress: VIN steps full scale 20 ns after rise 2, up in the first conversion and down in the second, at every corner; convert keeps its late step in cycle 2.
    * - L2
      - medium
@@ -150,6 +150,11 @@ A second review read the landed netlists and benches, ran probe decks cut from t
      - The reset test released rst_n with CLK held low. CKC stayed unknown until CLK first rose, because the kit's clock-gate latch has no reset and the mask by rst_n let its power-up value through.
      - CKC is masked by READY, which the reset clears and which rises only after the latch has been written (doc/failures/ckc-unknown-after-release.rst).
      - logic_reset (the check right after the release, before CLK runs), logic bench.
+   * - L9
+     - medium
+     - A rising full-scale step 20 ns after rise 2 moved the code at 1.1 V, slow transistors; stress steps at 1.3 V only.
+     - Datasheet hold, VDD-ramp and trim-search text corrected to the runs.
+     - probe by hand
 
 Review of the sampling sequence
 -------------------------------
