@@ -288,7 +288,7 @@ Timing
      - flow/sar_ctrl.sdc budgets both halves for it
    * - VIN hold after the rising CLK edge that starts cycle 2
      - 0.85 of a cycle (708 ns); at 1.3 V, at least 20 ns
-     - convert steps VIN 0.85 of a cycle after rise 2, at every corner; stress steps it full scale 20 ns after rise 2 at 1.3 V, at every corner. At 1.1 V, -20 C with slow transistors a full-scale rising step 20 ns after rise 2 moved the code (Integration)
+     - convert steps VIN 0.85 of a cycle after rise 2, at every corner; stress steps it full scale 20 ns after rise 2 at 1.3 V, at every corner. 20 ns is not enough at 1.1 V, -20 C with slow transistors (Integration)
    * - START setup before a rising CLK edge
      - at least 20 ns
      - powerdown raises START 20 ns before the edge that must start the conversion, at every corner
@@ -319,7 +319,7 @@ Power-down and wake-up
 
 PD high turns off the sg13_hv header that supplies the logic, asserts the logic reset within about 80 ns through the reset hold, and clamps every control and output low. All controls low is the sleep state of every block: refsw is on with its well and Cb precharged to VDD, the transmission gates are off, the bottom plates are at VSS and the comparator is in reset. The analog blocks stay on VDD, with minimum-width LV devices wherever they are off in sleep, so the sleep current is set by leakage.
 
-PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 43 ns (ff_hot) to 76 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up. Until refsw's precharge device conducts, the boosted well charges through the p+ junctions of M1 and M2, which every VDD ramp tried, from 50 ns to 10 us, forward-biased past the 0.3 V of the Ratings table until M2 conducted. With a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with 0.83 V of forward bias (a stress probe run on the schematic with cdac and refsw extracted, doc/failures/sleep-operating-point.rst). With PD high and VIN near 0, M1's junction from TOP to the well was forward-biased during the ramp by 0.80, 0.71 and 0.57 V with ramps of 0.2, 1 and 10 us at ss, 1.3 V, -20 C, and by 0.60 V with a 1 us ramp at tt (probe runs by hand, not a bench). The conversions after each of these ramps were right. The current is that of the well's 3 pF, and it ends once M2 conducts.
+PD falling turns the header on. The reset hold releases the logic reset once VDDL is up, 43 ns (ff_hot) to 76 ns (ss_cold) after PD falls in the powerdown bench, and READY rises at the second rising CLK edge after that, within 1.82 us of PD falling at 1.2 MHz. A START raised 2 us after PD falls begins a conversion at the first rising edge after it, and that conversion is valid at every corner (wake_up row). There is no power-on reset, so PD must be high while VDD ramps up. Until refsw's precharge device conducts, the boosted well charges through the p+ junctions of M1 and M2, which every VDD ramp tried, from 50 ns to 10 us, forward-biased past the 0.3 V of the Ratings table until M2 conducted. With a 50 ns ramp at ss_cold the well was still 0.5 V under VDD 50 ns after the ramp, with 0.83 V of forward bias (a stress probe run on the schematic with cdac and refsw extracted, doc/failures/sleep-operating-point.rst). With PD high and VIN near 0, M1's junction from TOP to the well was forward-biased during the ramp by 0.80, 0.71 and 0.57 V with ramps of 0.2, 1 and 10 us at ss, 1.3 V, -20 C, and by 0.60 V with a 1 us ramp at tt (probe runs by hand, not a bench). The conversions after each of these ramps were right. The current is that of the well's 3 pF.
 
 Offset trim
 -----------
@@ -736,7 +736,7 @@ Ratings
      - junction forward bias
      - 0.3 V
 
-The stress bench rates every MOS device of the flattened macro over three runs from a settled supply with PD high: a conversion at VIN = 0 and one at VDD, each with a full-scale VIN step 20 ns after the sampling edge and on through the next conversion's sampling edge, and a conversion with PD raised in cycle 3. The least margin to these ratings was 0.050 V at ff_hot, 0.053 V at ss_cold and ss_bcs and 0.068 V at tt (clean-clone ``.ci/run`` of revision 9132779). A fourth run, the stress_modes bench, holds four conversions back to back: a 1-bit conversion at VIN = VDD that ends with TOP near 0.5 VDD, a bin conversion that tracks 0 from code 128, a threshold at 127 reached through 64 with VIN at 127.5 LSB, and a conversion that tracks VDD from code 127. Its least margin was 0.053 V at ss_cold and ss_bcs, 0.068 V at tt and 0.088 V at ff_hot. The VDD ramp itself is not rated: every ramp tried forward-biased M1's junctions past 0.3 V (Power-down and wake-up).
+The stress bench rates every MOS device of the flattened macro over three runs from a settled supply with PD high: a conversion at VIN = 0 and one at VDD, each with a full-scale VIN step 20 ns after the sampling edge and on through the next conversion's sampling edge, and a conversion with PD raised in cycle 3. The least margin to these ratings was 0.050 V at ff_hot, 0.053 V at ss_cold and ss_bcs and 0.068 V at tt (clean-clone ``.ci/run`` of revision 9132779). A fourth run, the stress_modes bench, holds four conversions back to back: a 1-bit conversion at VIN = VDD that ends with TOP near 0.5 VDD, a bin conversion that tracks 0 from code 128, a threshold at 127 reached through 64 with VIN at 127.5 LSB, and a conversion that tracks VDD from code 127. Its least margin was 0.053 V at ss_cold and ss_bcs, 0.068 V at tt and 0.088 V at ff_hot. The VDD ramp itself is not rated (Power-down and wake-up).
 
 The kit's model cards give VDB_MAX and VSB_MAX of 1.6 V for sg13_hv devices. refsw's boosted n-well must exceed that by construction, because it sits near 2 VDD while TOP, the source and drain of M1, is as low as 0.5 VDD. These two quantities are held to 3.0 V instead, far below the 12 V well junction breakdown that the process specification gives (SG13G2 process specification, Section 2). No other device is given this exception.
 
